@@ -1,0 +1,34 @@
+SHELL := /bin/bash
+SIGNOFF ?= signoff
+PYTHON ?= python3
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+
+.PHONY: sim test signoff pytest layout model crossings sweeps clean
+
+# the filter at tt, figures printed and the response plotted
+sim:
+	$(SIGNOFF) sim signoff/kawlpf.toml ac --corner tt
+	@mkdir -p build/plots
+	$(PYTHON) scripts/response.py build/signoff/kawlpf.sim.ac/spec/ac/tt/response.raw \
+		--plot build/plots/response_tt.png
+
+# what continuous integration runs: signoff on every configuration, then pytest
+test:
+	@mkdir -p build
+	@status=0; \
+	for config in $(CONFIGS); do \
+		$(SIGNOFF) run $$config 2>&1 | tee build/$$(basename $$config .toml).signoff.log; \
+		[ $${PIPESTATUS[0]} -eq 0 ] || status=1; \
+	done; \
+	$(PYTHON) -m pytest -q tests || status=1; \
+	echo "pending rows (signoff/pending):"; cat signoff/pending; \
+	for config in $(CONFIGS); do \
+		echo "$$config: $$(tail -n 1 build/$$(basename $$config .toml).signoff.log)"; \
+	done; \
+	exit $$status
+
+layout model crossings sweeps:
+	@echo "make $@: not built yet, see signoff/pending" >&2; exit 1
+
+clean:
+	rm -rf build

@@ -1,0 +1,135 @@
+kawlpf buffer step response, alone and inside both op-amps
+.include netlist/fdcfoa_core.sp
+.include netlist/kawlpf.sp
+.include benches/board.inc
+.include benches/nodeset.inc
+.include benches/nodeset_joined.inc
+.include benches/nodeset_buffer.inc
+vdd vdd 0 dc {vdd}
+.option method=gear reltol=1e-4
+
+* the op-amp as in fdcfoa.sp, with z held at vcm by the testbench, so the current feedback
+* loop is open and each buffer's own loop is seen with its real loads and the z replicas;
+* a source in series with each y pin and each z hold steps one buffer at a time
+.subckt fdcfoa yp yn xp xn zp zn op on vcm vdd vss
+xcore ypc ync xp xn zp zn op on vcm vdd vss cmx cmx cmz cmz cmo cmo fdcfoa_core
+vstepyp ypc yp dc 0 pulse(0 0 20n 1n 1n 300n 2u)
+vstepyn ync yn dc 0 pulse(0 0 20n 1n 1n 300n 2u)
+ezhold zhold vss vcm vss 1
+vholdzp zp zhold dc 0 pulse(0 0 20n 1n 1n 300n 2u)
+vholdzn zn zhold dc 0 pulse(0 0 20n 1n 1n 300n 2u)
+.ends fdcfoa
+
+* the buffer alone as a unity buffer, loaded as the output buffer of section 2
+xbias vdd 0 nbias pbias abn abp bias
+xfdb bufip bufin bufop bufon cmc gpp gnp gpn gnn vdd 0 nbias pbias abn abp fdb
+xcmfb bufop bufon vcm cmc vdd 0 nbias pbias cmfb
+vbufp bufsp vcm dc 0 pulse(0 5m 20n 1n 1n 300n 2u)
+vbufn bufsn vcm dc 0 pulse(0 -5m 20n 1n 1n 300n 2u)
+rbufp bufsp bufip 100
+rbufn bufsn bufin 100
+xlrfp bufop bufxp 0 rppd w=4u l=18.25u
+xlrfn bufon bufxn 0 rppd w=4u l=18.25u
+xlrg bufxp bufxn 0 rppd w=4u l=35u
+xlc1p bufop bufap cap_cmim w=51.6u l=51.6u
+xlc1n bufon bufan cap_cmim w=51.6u l=51.6u
+xlrap bufap vcm 0 rppd w=2u l=62.71u
+xlran bufan vcm 0 rppd w=2u l=62.71u
+xlrbp bufap bufyp 0 rppd w=2u l=62.71u
+xlrbn bufan bufyn 0 rppd w=2u l=62.71u
+xlcgp bufyp 0 cap_cmim w=51.6u l=51.6u
+xlcgn bufyn 0 cap_cmim w=51.6u l=51.6u
+xlisop bufop bufoutp 0 rppd w=4u l=3.59u
+xlison bufon bufoutn 0 rppd w=4u l=3.59u
+rladcp bufoutp bufadcp 50
+cladcp bufadcp 0 3p
+rladcn bufoutn bufadcn 50
+cladcn bufadcn 0 3p
+
+.control
+set num_threads=1
+let worst = 0
+
+* case 1 is the buffer alone; cases 2 to 5 step y or z of op-amp 1 or 2
+foreach case 1 2 3 4 5
+  if $case = 1
+    set node = bufop
+    set nodeb = bufon
+  end
+  if $case = 2
+    alter @v.xdut.xa1.vstepyp[pulse] = [ 0 5m 20n 1n 1n 300n 2u ]
+    alter @v.xdut.xa1.vstepyn[pulse] = [ 0 -5m 20n 1n 1n 300n 2u ]
+    set node = xdut.x1p
+    set nodeb = xdut.x1n
+  end
+  if $case = 3
+    alter @v.xdut.xa1.vstepyp[pulse] = [ 0 0 20n 1n 1n 300n 2u ]
+    alter @v.xdut.xa1.vstepyn[pulse] = [ 0 0 20n 1n 1n 300n 2u ]
+    alter @v.xdut.xa1.vholdzp[pulse] = [ 0 5m 20n 1n 1n 300n 2u ]
+    alter @v.xdut.xa1.vholdzn[pulse] = [ 0 -5m 20n 1n 1n 300n 2u ]
+    set node = xdut.o1p
+    set nodeb = xdut.o1n
+  end
+  if $case = 4
+    alter @v.xdut.xa1.vholdzp[pulse] = [ 0 0 20n 1n 1n 300n 2u ]
+    alter @v.xdut.xa1.vholdzn[pulse] = [ 0 0 20n 1n 1n 300n 2u ]
+    alter @v.xdut.xa2.vstepyp[pulse] = [ 0 5m 20n 1n 1n 300n 2u ]
+    alter @v.xdut.xa2.vstepyn[pulse] = [ 0 -5m 20n 1n 1n 300n 2u ]
+    set node = xdut.x2p
+    set nodeb = xdut.x2n
+  end
+  if $case = 5
+    alter @v.xdut.xa2.vstepyp[pulse] = [ 0 0 20n 1n 1n 300n 2u ]
+    alter @v.xdut.xa2.vstepyn[pulse] = [ 0 0 20n 1n 1n 300n 2u ]
+    alter @v.xdut.xa2.vholdzp[pulse] = [ 0 5m 20n 1n 1n 300n 2u ]
+    alter @v.xdut.xa2.vholdzn[pulse] = [ 0 -5m 20n 1n 1n 300n 2u ]
+    set node = xdut.o2p
+    set nodeb = xdut.o2n
+  end
+  save $node $nodeb
+  tran 0.2n 700n 0 0.2n
+  let out = v($node) - v($nodeb)
+
+  * rising step at 20 ns, falling step at 321 ns
+  meas tran before avg out from=5n to=19n
+  meas tran high avg out from=250n to=318n
+  meas tran low avg out from=600n to=690n
+  meas tran peak max out from=20n to=250n
+  meas tran trough min out from=321n to=600n
+  let rise = (peak - high)/(high - before)*100
+  let fall = (low - trough)/(high - low)*100
+  let step_mv = (high - before)*1e3
+  echo "step{$case}_mv = $&step_mv"
+  echo "overshoot{$case}_rise_pct = $&rise"
+  echo "overshoot{$case}_fall_pct = $&fall"
+  set rise{$case} = "$&rise"
+  set fall{$case} = "$&fall"
+  set step{$case} = "$&step_mv"
+end
+
+* worst of both edges of every case; a case whose step is not near 10 mV gives no figure
+let overshoot = vector(10)
+let overshoot[0] = $rise1
+let overshoot[1] = $fall1
+let overshoot[2] = $rise2
+let overshoot[3] = $fall2
+let overshoot[4] = $rise3
+let overshoot[5] = $fall3
+let overshoot[6] = $rise4
+let overshoot[7] = $fall4
+let overshoot[8] = $rise5
+let overshoot[9] = $fall5
+let steps = vector(5)
+let steps[0] = $step1
+let steps[1] = $step2
+let steps[2] = $step3
+let steps[3] = $step4
+let steps[4] = $step5
+let overshoot_pct = vecmax(overshoot)
+if vecmin(steps) ge 8
+  if vecmax(steps) le 12
+    echo "overshoot_pct = $&overshoot_pct"
+  end
+end
+.endc
+.end

@@ -1,0 +1,19 @@
+kawlpf quiescent supply current
+.include netlist/fdcfoa_core.sp
+.include netlist/fdcfoa.sp
+.include netlist/kawlpf.sp
+.include benches/board.inc
+.include benches/nodeset.inc
+.include benches/nodeset_joined.inc
+vdd vdd 0 dc {vdd}
+.option method=gear reltol=1e-4
+
+.control
+set num_threads=1
+save vidd#branch
+tran 10n 6u
+meas tran idd avg vidd#branch from=4u to=6u
+let iq_ma = idd*1e3
+echo "iq_ma = $&iq_ma"
+.endc
+.end

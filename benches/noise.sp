@@ -1,0 +1,20 @@
+kawlpf input-referred noise
+.include netlist/fdcfoa_core.sp
+.include netlist/fdcfoa.sp
+.include netlist/kawlpf.sp
+.include benches/board.inc
+.include benches/nodeset.inc
+.include benches/nodeset_joined.inc
+.param acsig=1
+vdd vdd 0 dc {vdd}
+.option method=gear reltol=1e-4
+
+.control
+set num_threads=1
+* vsig1 moves each side by one volt, so the differential input is twice vsig1
+noise v(outp,outn) vsig1 lin 1 1meg 1meg
+setplot noise1
+let vn_nv = 2*inoise_spectrum*1e9
+echo "vn_nv = $&vn_nv"
+.endc
+.end

@@ -1,0 +1,32 @@
+kawlpf distortion at 1 vpp differential output, 1 mhz
+.include netlist/fdcfoa_core.sp
+.include netlist/fdcfoa.sp
+.include netlist/kawlpf.sp
+.include benches/board.inc
+.include benches/nodeset.inc
+.include benches/nodeset_joined.inc
+.param acsig=0.5
+vdd vdd 0 dc {vdd}
+.option method=gear reltol=1e-4
+
+.control
+set num_threads=1
+save outp outn
+
+* scale the input for exactly 0.5 v differential output amplitude
+ac lin 1 1meg 1meg
+let gain = mag(v(outp)-v(outn))
+let tone = 0.25/gain
+alterparam acsig = 0
+alterparam tone1 = $&tone
+reset
+
+tran 0.5n 8u 0 0.5n
+let vout = v(outp)-v(outn)
+fourier 1meg vout
+let amplitude = fourier11[1][1]
+let thd_dbc = 20*log10(thd11/100)
+echo "out_amplitude_v = $&amplitude"
+echo "thd_dbc = $&thd_dbc"
+.endc
+.end

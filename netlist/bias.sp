@@ -1,0 +1,36 @@
+.subckt bias vdd vss nbias pbias abn abp
+
+* constant-gm core
+xndiode nbias nbias vss vss sg13_hv_nmos w=4u l=2u $ one unit sink, so nbias is exactly the unit gate
+xnwide pbias nbias degeneration vss sg13_hv_nmos w=16u l=2u ng=4 $ four units, beta ratio 4
+xdegeneration degeneration vss vss rppd w=1u l=55u $ about 14 kohm, 10 uA at tt
+xpmirror nbias pbias vdd vdd sg13_hv_pmos w=8u l=2u $ one unit source
+xpdiode pbias pbias vdd vdd sg13_hv_pmos w=8u l=2u $ one unit source, so pbias is exactly the unit gate
+
+* decoupling
+xnbias_cap nbias vss cap_cmim w=36u l=36u $ 2 pf, halves the kick from the sink drains
+xpbias_cap vdd pbias cap_cmim w=36u l=36u $ 2 pf to vdd, pbias rides on supply steps
+
+* start-up
+* The pull-up never turns off. Its 0.2 uA at tt (0.4 uA fast cold) is the only standing start-up current.
+xpullup_upper pullup_mid nbias vdd vdd sg13_hv_pmos w=0.5u l=50u $ long pair keeps the pull-up weak
+xpullup_lower startup_gate nbias pullup_mid vdd sg13_hv_pmos w=0.5u l=50u $ long pair keeps the pull-up weak
+xdetect startup_gate nbias vss vss sg13_hv_nmos w=4u l=2u $ one unit, wins over the pull-up near nbias 0.6 V
+xinject pbias startup_gate vss vss sg13_hv_nmos w=1u l=1u $ pulls pbias down while the core is off
+
+* class-ab replica, nmos side
+xnstack_feed abn pbias vdd vdd sg13_hv_pmos w=16u l=2u ng=2 $ two units, 20 uA
+xnfloat_replica abn abn nstack_mid vss sg13_hv_nmos w=2u l=0.5u ng=2 $ two m9 at 10 uA each
+xnout_replica nstack_mid nstack_mid vss vss sg13_hv_nmos w=1u l=0.5u $ quarter m12 at a quarter of 80 uA
+
+* low-headroom sink gate
+xsink_feed sink_gate pbias vdd vdd sg13_hv_pmos w=4u l=2u $ half unit, 5 uA
+xsink_diode sink_gate sink_gate vss vss sg13_hv_nmos w=16u l=2u ng=4 $ an eighth of the unit current density
+
+* class-ab replica, pmos side
+* The sink runs at low density because abp sits near 0.2 V on slow corners at 2.7 V.
+xpstack_sink abp sink_gate vss vss sg13_hv_nmos w=64u l=2u ng=16 $ 20 uA, vdsat near 0.12 V
+xpfloat_replica abp abp pstack_mid vdd sg13_hv_pmos w=6u l=0.5u ng=2 $ two m10 at 10 uA each
+xpout_replica pstack_mid pstack_mid vdd vdd sg13_hv_pmos w=3u l=0.5u $ quarter m11 at a quarter of 80 uA
+
+.ends bias

@@ -1,0 +1,27 @@
+.subckt fdcfoa_core yp yn xp xn zp zn op on vcm vdd vss cmxo cmxi cmzo cmzi cmoo cmoi
+xbias vdd vss nbias pbias abn abp bias
+
+* input buffer, y to x
+xfdb1 yp yn xp xn cmxi g1pp g1np g1pn g1nn vdd vss nbias pbias abn abp fdb
+* x current copied to z
+xmirror g1pp g1np g1pn g1nn zp zn cmzi vdd vss nbias pbias xzmirror
+* output buffer, z to o
+xfdb2 zp zn op on cmoi g2pp g2np g2pn g2nn vdd vss nbias pbias abn abp fdb
+
+* compensation
+xczp zp vss cap_cmim w=44.6u l=44.6u $ 3 pf to vss, loop crossover near 1 / (2 pi rf cz)
+xczn zn vss cap_cmim w=44.6u l=44.6u $ 3 pf
+
+* common-mode loops
+xcmx xp xn vcm cmxo vdd vss nbias pbias cmfb
+xcmz zp zn vcm cmzo vdd vss nbias pbias cmfb
+xcmo op on vcm cmoo vdd vss nbias pbias cmfb
+
+* estimated wire loads
+cwxp xp vss 15f
+cwxn xn vss 15f
+cwzp zp vss 10f
+cwzn zn vss 10f
+cwop op vss 15f
+cwon on vss 15f
+.ends fdcfoa_core

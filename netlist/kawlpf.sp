@@ -1,0 +1,52 @@
+.subckt kawlpf inp inn outp outn vcm vdd vss
+
+* section 1, k = 1.152 and q = 0.541 before the op-amps are counted
+xr1ap inp a1p vss rppd w=2u l=61.94u   $ 8.04 kohm, the 100 ohm source brings it to r
+xr1an inn a1n vss rppd w=2u l=61.94u   $ 8.04 kohm
+xr1bp a1p y1p vss rppd w=2u l=62.71u   $ r = 8.14 kohm centres f-3db at 4.265 mhz with the op-amps in place
+xr1bn a1n y1n vss rppd w=2u l=62.71u   $ r
+xc1p a1p o1p cap_cmim w=51.6u l=51.6u  $ c1 = 4.0 pf
+xc1n a1n o1n cap_cmim w=51.6u l=51.6u  $ c1
+xcg1p y1p vss cap_cmim w=51.6u l=51.6u $ cg = 4.0 pf to vss, never across y+ and y-
+xcg1n y1n vss cap_cmim w=51.6u l=51.6u $ cg
+
+xa1 y1p y1n x1p x1n z1p z1n o1p o1n vcm vdd vss fdcfoa
+xrf1p o1p x1p vss rppd w=4u l=18.25u   $ rf = 1.2 kohm sets the loop bandwidth
+xrf1n o1n x1n vss rppd w=4u l=18.25u   $ rf
+xrg1 x1p x1n vss rppd w=2u l=78.16u    $ 10.14 kohm, k1 = 1.249 with the 100 kohm that the x pin shows per side
+
+* section 2, k = 2.235 and q = 1.307 before the op-amps are counted
+xr2ap o1p a2p vss rppd w=2u l=62.71u   $ r
+xr2an o1n a2n vss rppd w=2u l=62.71u   $ r
+xr2bp a2p y2p vss rppd w=2u l=62.71u   $ r
+xr2bn a2n y2n vss rppd w=2u l=62.71u   $ r
+xc2p a2p o2p cap_cmim w=51.6u l=51.6u  $ c1
+xc2n a2n o2n cap_cmim w=51.6u l=51.6u  $ c1
+xcg2p y2p vss cap_cmim w=51.6u l=51.6u $ cg
+xcg2n y2n vss cap_cmim w=51.6u l=51.6u $ cg
+
+xa2 y2p y2n x2p x2n z2p z2n o2p o2n vcm vdd vss fdcfoa
+xrf2p o2p x2p vss rppd w=4u l=18.25u   $ rf
+xrf2n o2n x2n vss rppd w=4u l=18.25u   $ rf
+xrg2 x2p x2n vss rppd w=4u l=35.00u    $ 2.286 kohm, k2 = 2.062, lowered for the q that the op-amp bandwidth adds
+
+* adc isolation, outside the op-amp loop
+xrisop o2p outp vss rppd w=4u l=3.59u  $ 250 ohm
+xrison o2n outn vss rppd w=4u l=3.59u  $ 250 ohm
+
+* estimated wire loads
+cw1ap a1p vss 20f
+cw1an a1n vss 20f
+cw1yp y1p vss 20f
+cw1yn y1n vss 20f
+cw1op o1p vss 30f
+cw1on o1n vss 30f
+cw2ap a2p vss 20f
+cw2an a2n vss 20f
+cw2yp y2p vss 20f
+cw2yn y2n vss 20f
+cw2op o2p vss 30f
+cw2on o2n vss 30f
+cwoutp outp vss 30f
+cwoutn outn vss 30f
+.ends kawlpf
