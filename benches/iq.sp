@@ -11,8 +11,8 @@ vdd vdd 0 dc {vdd}
 .control
 set num_threads=1
 save vidd#branch
-tran 10n 6u
-meas tran idd avg vidd#branch from=4u to=6u
+tran 20n 4u
+meas tran idd avg vidd#branch from=3u to=4u
 let iq_ma = idd*1e3
 echo "iq_ma = $&iq_ma"
 .endc

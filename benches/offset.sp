@@ -11,9 +11,9 @@ vdd vdd 0 dc {vdd}
 .control
 set num_threads=1
 save outp outn
-tran 10n 6u
+tran 50n 3u
 let vout = v(outp)-v(outn)
-meas tran vos avg vout from=4u to=6u
+meas tran vos avg vout from=2u to=3u
 let offset = vos*1e3
 set tranplot = $curplot
 

@@ -4,11 +4,13 @@ kawlpf start-up, worst of a 10 us ramp, a 1 ms ramp and a dead start
 .include benches/board.inc
 .include benches/nodeset.inc
 .include benches/nodeset_joined.inc
-.option method=gear reltol=1e-4
+* a tighter tolerance than the other testbenches: at 1e-4 the 1 ms ramp stopped with a
+* timestep too small near vdd = 1.3 V
+.option method=gear reltol=1e-5
 
-* vdd reaches its final value at t = rise; a dead start has it there from t = 0
-.param rise=10u dead=0
-vdd vdd 0 pwl(0 {dead*vdd} {rise} {vdd})
+* vdd reaches its final value at t = rise; the operating point sees the final value
+.param rise=10u
+vdd vdd 0 dc {vdd} pwl(0 0 {rise} {vdd})
 
 * the op-amp as in fdcfoa.sp, with its supply current brought out
 .subckt fdcfoa yp yn xp xn zp zn op on vcm vdd vss
@@ -16,22 +18,14 @@ vsupply vdd vddcore dc 0
 xcore yp yn xp xn zp zn op on vcm vddcore vss cmx cmx cmz cmz cmo cmo fdcfoa_core
 .ends fdcfoa
 
-* dead start: the bias nets of both op-amps at zero current. uic is not used, because the
-* kit's transistors ignore .ic at t = 0 under uic; the initial operating point holds them.
-.param held={dead*vdd}
-.ic v(xdut.xa1.xcore.nbias)=0 v(xdut.xa1.xcore.pbias)={held}
-+ v(xdut.xa1.xcore.abn)=0 v(xdut.xa1.xcore.abp)={held}
-+ v(xdut.xa1.xcore.xbias.degeneration)=0 v(xdut.xa1.xcore.xbias.startup_gate)=0
-+ v(xdut.xa1.xcore.xbias.sink_gate)=0
-.ic v(xdut.xa2.xcore.nbias)=0 v(xdut.xa2.xcore.pbias)={held}
-+ v(xdut.xa2.xcore.abn)=0 v(xdut.xa2.xcore.abp)={held}
-+ v(xdut.xa2.xcore.xbias.degeneration)=0 v(xdut.xa2.xcore.xbias.startup_gate)=0
-+ v(xdut.xa2.xcore.xbias.sink_gate)=0
+* dead start: vdd steps to its final value in 10 ns from the unpowered state, so every bias net
+* starts at zero current. .ic on the bias nets was tried: the constrained operating point does
+* not converge, and ngspice's transient operating point then drops the .ic.
 
 .control
 set num_threads=1
 
-* healthy operating point: the reference of each op-amp's supply current
+* healthy operating point at the final supply: the reference of each op-amp's supply current
 op
 let healthy1 = i(v.xdut.xa1.vsupply)
 let healthy2 = i(v.xdut.xa2.vsupply)
@@ -51,26 +45,44 @@ end
 foreach case 1 2 3
   if $case = 1
     alterparam rise=10u
-    alterparam dead=0
     set reach = 10e-6
-    set stop = 40e-6
+    set stop = 35e-6
+    set step = 20n
+    set limit = 20000
   end
   if $case = 2
     alterparam rise=1m
-    alterparam dead=0
     set reach = 1e-3
-    set stop = 1.03e-3
+    set stop = 1.025e-3
+    set step = 0.5u
+    set limit = 40000
   end
   if $case = 3
-    alterparam rise=1n
-    alterparam dead=1
-    set reach = 0
-    set stop = 30e-6
+    alterparam rise=10n
+    set reach = 10e-9
+    set stop = 25e-6
+    set step = 20n
+    set limit = 20000
   end
   reset
   save vdd vcm xdut.x1p xdut.x1n xdut.z1p xdut.z1n xdut.o1p xdut.o1n xdut.x2p xdut.x2n
   + xdut.z2p xdut.z2n xdut.o2p xdut.o2n v.xdut.xa1.vsupply#branch v.xdut.xa2.vsupply#branch
-  tran 20n $stop 0 20n
+  * the slow ramp is quasi-static, so its step is coarse; the band is then seen to 0.5 us.
+  * each run is limited by its count of time points: the filter oscillates while vdd passes
+  * 1.6 to 2.3 v, and there the slow ramp needs about a million points. a run cut short at the
+  * limit ends before its settling window, so it gives no figure.
+  stop after $limit
+  tran $step $stop 0 $step
+  delete all
+  let final = length(time) - 1
+  let t_end = time[final]
+  let v_end = v(vdd)[final]
+  set complete = 1
+  if t_end lt $stop*0.999
+    set complete = 0
+    set settled = 0
+    echo "case $case: stopped at the point limit of $limit, at t = $&t_end s, vdd = $&v_end V"
+  end
 
   * out of band: a common mode more than 20 mV from vcm, or a supply current more than 5 %
   * from its healthy value
@@ -92,12 +104,13 @@ foreach case 1 2 3
   if t_case lt 0
     let t_case = 0
   end
-  let final = length(time) - 1
   if outside[final]
     set settled = 0
     echo "case $case: still out of band at the end of the run"
   end
-  echo "t_case{$case}_us = $&t_case"
+  if $complete = 1
+    echo "t_case{$case}_us = $&t_case"
+  end
   set tcase{$case} = "$&t_case"
 end
 

@@ -21,7 +21,7 @@ alterparam acsig = 0
 alterparam tone1 = $&tone
 reset
 
-tran 0.5n 8u 0 0.5n
+tran 1n 4u 0 1n
 let vout = v(outp)-v(outn)
 fourier 1meg vout
 let amplitude = fourier11[1][1]

@@ -15,7 +15,7 @@ set num_threads=1
 * harmonic 10 of the 1 mhz fundamental is the 10 mhz tone
 set nfreqs=11
 save outp outn
-tran 0.25n 6u 0 0.25n
+tran 1n 3u 0 1n
 let vout = v(outp)-v(outn)
 fourier 1meg vout
 let out1 = fourier11[1][1]

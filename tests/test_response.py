@@ -14,7 +14,7 @@ def second_order(frequency, f0, q, gain):
     return gain / (s * s + s / q + 1)
 
 
-def raw_text(frequency, values, name="v(vout)"):
+def raw_text(frequency, values, name="vout"):
     lines = [
         "Title: test response",
         "Date: none",
@@ -86,7 +86,7 @@ def test_raw_file_round_trip(tmp_path):
     h = second_order(FREQUENCY, 4.265e6, 1 / math.sqrt(2), 2.575)
     path = tmp_path / "response.raw"
     path.write_text(raw_text(FREQUENCY, h))
-    frequency, values = response.read_ac_raw(path, "v(vout)")
+    frequency, values = response.read_ac_raw(path, "vout")
     assert np.allclose(frequency, FREQUENCY)
     assert np.allclose(values, h)
     assert response.main([str(path)]) == 0
@@ -97,7 +97,7 @@ def test_truncated_raw_file_fails(tmp_path):
     path = tmp_path / "cut.raw"
     path.write_text(text[: len(text) * 2 // 3])
     with pytest.raises(response.RawFileError):
-        response.read_ac_raw(path, "v(vout)")
+        response.read_ac_raw(path, "vout")
 
 
 def test_file_cut_inside_a_point_fails(tmp_path):
@@ -105,7 +105,7 @@ def test_file_cut_inside_a_point_fails(tmp_path):
     path = tmp_path / "cut.raw"
     path.write_text(text.rsplit("\t", 1)[0])
     with pytest.raises(response.RawFileError):
-        response.read_ac_raw(path, "v(vout)")
+        response.read_ac_raw(path, "vout")
 
 
 def test_garbled_number_fails(tmp_path):
@@ -115,7 +115,7 @@ def test_garbled_number_fails(tmp_path):
     lines[12] = "\t1.2.3e-01,0.5"
     path.write_text("\n".join(lines) + "\n")
     with pytest.raises(response.RawFileError):
-        response.read_ac_raw(path, "v(vout)")
+        response.read_ac_raw(path, "vout")
 
 
 def test_missing_vector_and_file_fail(tmp_path):
@@ -132,4 +132,4 @@ def test_transient_plot_is_refused(tmp_path):
     path = tmp_path / "tran.raw"
     path.write_text(text.replace("Flags: complex", "Flags: real"))
     with pytest.raises(response.RawFileError):
-        response.read_ac_raw(path, "v(vout)")
+        response.read_ac_raw(path, "vout")
