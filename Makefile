@@ -1,19 +1,20 @@
 SHELL := /bin/bash
 SIGNOFF ?= signoff
-PYTHON ?= python3
+VENV := build/venv
+PYTHON ?= $(VENV)/bin/python
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: sim test signoff pytest layout model crossings sweeps clean
+.PHONY: sim test layout model crossings sweeps clean
 
 # the filter at tt, figures printed and the response plotted
-sim:
+sim: | $(VENV)/bin/python
 	$(SIGNOFF) sim signoff/kawlpf.toml ac --corner tt
 	@mkdir -p build/plots
 	$(PYTHON) scripts/response.py build/signoff/kawlpf.sim.ac/spec/ac/tt/response.raw \
 		--plot build/plots/response_tt.png
 
 # what continuous integration runs: signoff on every configuration, then pytest
-test:
+test: | $(VENV)/bin/python
 	@mkdir -p build
 	@status=0; \
 	for config in $(CONFIGS); do \
@@ -26,6 +27,10 @@ test:
 		echo "$$config: $$(tail -n 1 build/$$(basename $$config .toml).signoff.log)"; \
 	done; \
 	exit $$status
+
+$(VENV)/bin/python:
+	python3 -m venv $(VENV)
+	$(VENV)/bin/python -m pip install --quiet -r requirements.txt
 
 layout model crossings sweeps:
 	@echo "make $@: not built yet, see signoff/pending" >&2; exit 1

@@ -177,6 +177,9 @@ The filter oscillates while vdd passes 1.6 to 2.3 V (open)
    at 1.6, 1.8 and 2.2 V. At 1.45 V (bias not yet up) and at 2.4 V they are quiet. The slow
    corners at 2.7 V miss fdb_cmgain and the in-phase rows for the same reason.
 
+   The three attempts below are runs of the fdbcm and stb testbenches (``signoff sim``) on
+   modified copies of fdb.sp and cmfb.sp, none of which was kept.
+
    First attempt: tails at an eighth of the unit current density with their own diode, in
    saturation down to 2.2 V. The buffer's common-mode gain at 1 to 10 MHz rose instead
    (-10 to -16 dB at 3.3 V, against -28 dB) through the larger tails' drain capacitance and
@@ -185,13 +188,18 @@ The filter oscillates while vdd passes 1.6 to 2.3 V (open)
    Second attempt: more proportional gain in cmfb, with the pair's degeneration cut from
    105 kOhm to 52 and 26 kOhm. At slow_hot fdbcm gave -6.4 and +1.5 dB (from +2.4 dB), while
    the common-mode loops lost margin (pm_cmo2 34 and 19 degrees, pm_cmx1 54 and 41 degrees),
-   so this was not kept either. The probable mechanism, not yet shown by a run of its own, is
-   a positive common-mode loop inside the buffer. The feedback pair's tail follows the
-   output common mode, and the current that its output resistance lets through reaches the
-   high-impedance gate nodes with the sign that moves the output further. The cmfb's
-   proportional path must outweigh it, and it loses as the tails leave saturation. A fix
-   must take the output common mode out of the tail current or give the gate nodes a low
-   common-mode impedance of their own.
+   so this was not kept either.
+
+   Third attempt: longer tails on nbias (64 um by 4 um and 128 um by 8 um, the same
+   current density) and wider tails with a decoupled gate of their own. At slow_hot and
+   2.7 V fdbcm gave +6.0, +5.1 and -1.4 dB, and at tt -25.9, -21.0 and -20.6 dB, so none
+   was kept. With both tails replaced by ideal 80 uA sources, as a diagnosis only, fdbcm at
+   slow_hot gives -35.2 dB, and with only the feedback tail ideal -5.5 dB. The tails are
+   therefore the cause. Longer or wider tails made it worse, which points at their drain
+   and gate capacitance as well as their output resistance. The feedback
+   pair's tail follows the output common mode, so it also closes a positive common-mode
+   loop that cmfb must outweigh. The fix needs tails that keep their impedance at 0.15 to
+   0.3 V, or more headroom for them, and belongs with closing the corners.
 
    Meanwhile the start-up testbench limits each case by its count of time points. The
    1 ms ramp reaches its limit where the oscillation begins (vdd = 1.57 V at tt), so the

@@ -59,7 +59,7 @@ which run covers the finding and whether that run has been made.
        a planted fault that cuts the start-up branch must fail the row. The dead start is
        a 10 ns supply step from the unpowered state, because .ic on the bias nets did not
        hold (see the design notes).
-     - startup at every corner, and the fault tests/faults/startup_cut.patch. Run in the CI run of 2026-12-24: startup runs at every corner but gives no figure, because its 1 ms ramp stops at its point limit. The fault therefore cannot be caught yet; it is on the pending list.
+     - startup at every corner, and the fault tests/faults/startup_cut.patch. Run in the CI run of 2026-12-24: startup runs at every corner but gives no figure, because its 1 ms ramp stops at its point limit. With the fault applied every case ends out of band at every corner, but signoff cannot count it as caught while the row has no figure without it, so the fault is on the pending list.
    * - R6
      - Counting the start-up time from the end of the ramp gives no value or a negative
        one, because the bias regenerates near 1.3 to 1.6 V and settles during the ramp.

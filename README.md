@@ -49,12 +49,12 @@ met, and every part not built yet, is listed with its reason in `signoff/pending
 | pm_dm1 | ≥ 45 | deg | 63.3 | 60.6 | 63.2 | 62.9 |
 | pm_dm2 | ≥ 45 | deg | 64.1 | 61.9 | 64.2 | 63.5 |
 | fdb_overshoot | ≤ 15 | % | 10.0 | 9.42 | 8.81 | 12.1 |
-| startup | ≤ 20 | us |  |  |  |  |
+| startup | ≤ 20 | us | none | none | none | none |
 | main_gain_tt | ≥ 7.9 and ≤ 8.5 | dB | 8.36 |  |  |  |
 | main_reject_tt | ≥ 20 | dB | 29.3 |  |  |  |
 | main_gain | ≥ 7.9 and ≤ 8.5 | dB | 8.36 | 8.46 | 8.41 | 8.32 |
 | main_reject | ≥ 20 | dB | 29.3 | 36.7 | 35.5 | 21.8 |
-| model_f3db | ≤ 3 | % |  |  |  |  |
+| model_f3db | ≤ 3 | % | not built | not built | not built | not built |
 | fdb_cmgain | ≤ -20 | dB | -28.4 | 2.38 ✗ | -19.1 ✗ | -32.2 |
 | inphase_x1 | ≤ -6 | dB | -2.84 ✗ | 9.05 ✗ | 8.43 ✗ | -6.48 |
 | inphase_x2 | ≤ -6 | dB | -5.88 ✗ | 26.6 ✗ | 2.43 ✗ | -9.00 |
@@ -62,9 +62,11 @@ met, and every part not built yet, is listed with its reason in `signoff/pending
 The startup row has no figure yet. Its 1 ms ramp stops at the bench's limit of 40000 time
 points when vdd reaches 1.47 to 1.66 V, where the filter starts a common-mode oscillation
 that lasts until about 2.3 V (see the design notes). The other two cases settle within the
-20 us limit at every corner.
+20 us limit at every corner. In that run the planted start-up fault
+(tests/faults/startup_cut.patch) left all three cases out of band at every corner, but
+signoff cannot count it as caught while the row has no figure without it.
 
-| startup case (2.7 V, -40 C) | tt | slow | fast_cold |
+| startup case (2.7 V, -40 C) | tt | slow_hot, slow_cold | fast_cold |
 |---|---|---|---|
 | 10 us ramp, t_case1_us | 0.068 | 0.27 | 0.076 |
 | dead start, t_case3_us | 1.54 | 1.80 | 1.30 |
@@ -97,10 +99,10 @@ listed in `signoff/pending`, with its reason.
 
 | command | what it does |
 |---|---|
-| `make sim` | runs the AC testbench at tt, prints gain, -3 dB frequency and peaking, and plots the response to `build/plots/response_tt.png` |
+| `make sim` | runs the AC testbench at tt, prints gain, -3 dB frequency and peaking, and plots the response to `build/plots/response_tt.png`, with the Python packages in `build/venv` (made on first use) |
 | `make test` | the test command of continuous integration: `signoff run` on every configuration in `signoff/`, then pytest, then the pending list and each verdict |
 
-`.ci/run` installs what the tests use and calls `make test`. On 8 cores the signoff run alone took 627 s (10.5 minutes) on 2026-12-24.
+`.ci/run` installs what the tests use and calls `make test`. On a fresh clone with 8 cores it took 632 s on 2026-12-24, of which the test command took 612 s.
 
 ## Layout of the project
 
