@@ -1,11 +1,11 @@
 Design review
 =============
 
-The plan was reviewed before design work by reading only: the specification and the plan
-were worked through with concrete cases at the worst corner, with real loads and parasitics.
-Nothing was simulated in the review. A second reading of the plan later added S1 and S2.
-Each finding below was accepted, and its fix is part of the design. The last column says
-which run covers the finding and whether that run has been made.
+The design review of the plan took place before design work and simulated nothing. It
+worked through the specification and the plan with concrete cases at the worst corner, with
+real loads and parasitics. A second reading of the plan later added S1 and S2. Each finding
+below was accepted, and its fix is part of the design. The last column says which run covers
+the finding and whether that run has been made.
 
 .. list-table::
    :header-rows: 1
