@@ -100,7 +100,7 @@ the finding and whether that run has been made.
      - major
      - Each psrr and offset sample measures its own 100 kHz gain and prints no figure
        unless it lies within 7.9 to 8.5 dB.
-     - psrr and offset_stretch. Run in the CI run of 2026-12-24: every one of the 30 samples at each corner printed its figure. psrr misses at slow_hot and fast_cold.
+     - psrr and offset_stretch. Run in the CI run of 2026-12-24: every one of the 30 samples at each corner printed its figure. psrr misses at slow_hot and fast_cold. Two slow_cold samples (3 and 16) solved their operating point only by ngspice's transient fallback. Both gave a normal gain (8.23 dB) and met psrr.
    * - S1
      - A common mode that leaves its band after a dead start and latches near a rail
        gives its last exit as the start-up time, and the supply current, compared with
