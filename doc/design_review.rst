@@ -4,8 +4,9 @@ Design review
 The design review of the plan took place before design work and simulated nothing. It
 worked through the specification and the plan with concrete cases at the worst corner, with
 real loads and parasitics. A second reading of the plan later added S1 and S2. Each finding
-below was accepted, and its fix is part of the design. The last column says which run covers
-the finding and whether that run has been made.
+below was accepted, and its fix is part of the design. The figures in the failing-case and
+fix columns are the review's hand estimates. The last column says which run covers the finding
+and whether that run has been made; its figures are from the schematic.
 
 .. list-table::
    :header-rows: 1

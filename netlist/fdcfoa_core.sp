@@ -18,10 +18,10 @@ xcmz zp zn vcm cmzo vdd vss nbias pbias cmfb
 xcmo op on vcm cmoo vdd vss nbias pbias cmfb
 
 * estimated wire loads
-cwxp xp vss 15f
-cwxn xn vss 15f
-cwzp zp vss 10f
-cwzn zn vss 10f
-cwop op vss 15f
-cwon on vss 15f
+cwxp xp vss 15f $ x pin route to rf, rg and the cmx followers
+cwxn xn vss 15f $ same as cwxp
+cwzp zp vss 10f $ short route inside the core, z mirror to fdb2
+cwzn zn vss 10f $ same as cwzp
+cwop op vss 15f $ o pin route to rf, c1 and the cmo followers
+cwon on vss 15f $ same as cwop
 .ends fdcfoa_core

@@ -35,18 +35,18 @@ xrisop o2p outp vss rppd w=4u l=3.59u  $ 250 ohm
 xrison o2n outn vss rppd w=4u l=3.59u  $ 250 ohm
 
 * estimated wire loads
-cw1ap a1p vss 20f
-cw1an a1n vss 20f
-cw1yp y1p vss 20f
-cw1yn y1n vss 20f
-cw1op o1p vss 30f
-cw1on o1n vss 30f
-cw2ap a2p vss 20f
-cw2an a2n vss 20f
-cw2yp y2p vss 20f
-cw2yn y2n vss 20f
-cw2op o2p vss 30f
-cw2on o2n vss 30f
-cwoutp outp vss 30f
-cwoutn outn vss 30f
+cw1ap a1p vss 20f $ node between the two r, joins c1
+cw1an a1n vss 20f $ same as cw1ap
+cw1yp y1p vss 20f $ r to cg and the y pin
+cw1yn y1n vss 20f $ same as cw1yp
+cw1op o1p vss 30f $ longest route, o1 to c1, rf and section 2
+cw1on o1n vss 30f $ same as cw1op
+cw2ap a2p vss 20f $ as cw1ap
+cw2an a2n vss 20f $ as cw1ap
+cw2yp y2p vss 20f $ as cw1yp
+cw2yn y2n vss 20f $ as cw1yp
+cw2op o2p vss 30f $ o2 to c1, rf and riso
+cw2on o2n vss 30f $ same as cw2op
+cwoutp outp vss 30f $ output route to the adc pins
+cwoutn outn vss 30f $ same as cwoutp
 .ends kawlpf
