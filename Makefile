@@ -30,7 +30,7 @@ test: | $(VENV)/bin/python
 
 $(VENV)/bin/python:
 	python3 -m venv $(VENV)
-	$(VENV)/bin/python -m pip install --quiet -r requirements.txt
+	$(VENV)/bin/python -m pip install --quiet --no-cache-dir -r requirements.txt
 
 layout model crossings sweeps:
 	@echo "make $@: not built yet, see signoff/pending" >&2; exit 1

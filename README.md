@@ -102,7 +102,7 @@ listed in `signoff/pending`, with its reason.
 | `make sim` | runs the AC testbench at tt, prints gain, -3 dB frequency and peaking, and plots the response to `build/plots/response_tt.png`, with the Python packages in `build/venv` (made on first use) |
 | `make test` | the test command of continuous integration: `signoff run` on every configuration in `signoff/`, then pytest, then the pending list and each verdict |
 
-`.ci/run` installs what the tests use and calls `make test`. On a fresh clone with 8 cores it took 632 s and 733 s in two runs on 2026-12-24, of which the test command took 612 s and 712 s.
+`.ci/run` installs the system tools that the tests use and calls `make test`, which builds the Python environment in `build/venv` first. On a fresh clone with 8 cores it took 632 s and 733 s in two runs on 2026-12-24, of which the test command took 612 s and 712 s.
 
 ## Layout of the project
 
