@@ -1,40 +1,44 @@
 kawlpf buffer common-mode gain, input common mode to output common mode
+.include benches/buffers.inc
+.include benches/nodeset_buffer.inc
 .option method=gear reltol=1e-4
 vdd vdd 0 dc {vdd}
 rvcmtop vdd vcm 20k
 rvcmbot vcm 0 20k
 cvcm vcm 0 20p
 
-* the buffer as op-amp 2's output buffer: its own bias and output common-mode loop, the
-* loads of section 2, input driven in common mode through the 100 ohm source
-xbias vdd 0 nbias pbias abn abp bias
-xfdb bufip bufin bufop bufon cmc gpp gnp gpn gnn vdd 0 nbias pbias abn abp fdb
-xcmfb bufop bufon vcm cmc vdd 0 nbias pbias cmfb
-vcommon bufs vcm dc 0 ac 1
-rbufp bufs bufip 100
-rbufn bufs bufin 100
-xlrfp bufop bufxp 0 rppd w=4u l=18.25u
-xlrfn bufon bufxn 0 rppd w=4u l=18.25u
-xlrg bufxp bufxn 0 rppd w=4u l=35u
-xlc1p bufop bufap cap_cmim w=51.6u l=51.6u
-xlc1n bufon bufan cap_cmim w=51.6u l=51.6u
-xlrap bufap vcm 0 rppd w=2u l=62.71u
-xlran bufan vcm 0 rppd w=2u l=62.71u
-xlisop bufop bufoutp 0 rppd w=4u l=3.59u
-xlison bufon bufoutn 0 rppd w=4u l=3.59u
-rladcp bufoutp bufadcp 50
-cladcp bufadcp 0 3p
-rladcn bufoutn bufadcn 50
-cladcn bufadcn 0 3p
-.include benches/nodeset_buffer.inc
+* each buffer loaded as in the filter, its inputs driven in common mode through the 100 ohm
+* source, one buffer at a time
+vcmin insig vcm dc 0 ac 0
+rinp insig inip 100
+rinn insig inin 100
+xbufin inip inin inop inon vcm vdd 0 bufin_alone
+xloadin inop inon vcm 0 bufin_load
+vcmout outsig vcm dc 0 ac 0
+routp outsig outip 100
+routn outsig outin 100
+xbufout outip outin outop outon vcm vdd 0 bufout_alone
+xloadout outop outon vcm 0 bufout_load
 
 .control
 set num_threads=1
-save bufop bufon bufip bufin
+save inop inon outop outon
+alter vcmin acmag = 1
 ac dec 20 1k 1g
-let cmgain = db((v(bufop)+v(bufon))/(v(bufip)+v(bufin)))
-meas ac cmpeak max cmgain
-
-echo "cmgain_db = $&cmpeak"
+let cmgain = db((v(inop)+v(inon))/2)
+meas ac peakin max cmgain
+echo "cmgain_in_db = $&peakin"
+set inpeak = "$&peakin"
+alter vcmin acmag = 0
+alter vcmout acmag = 1
+ac dec 20 1k 1g
+let cmgain = db((v(outop)+v(outon))/2)
+meas ac peakout max cmgain
+echo "cmgain_out_db = $&peakout"
+let both = vector(2)
+let both[0] = $inpeak
+let both[1] = peakout
+let worst = vecmax(both)
+echo "cmgain_db = $&worst"
 .endc
 .end

@@ -20,38 +20,28 @@ vholdzp zp zhold dc 0 pulse(0 0 20n 1n 1n 300n 2u)
 vholdzn zn zhold dc 0 pulse(0 0 20n 1n 1n 300n 2u)
 .ends fdcfoa
 
-* the buffer alone as a unity buffer, loaded as the output buffer of section 2
-xbias vdd 0 nbias pbias abn abp bias
-xfdb bufip bufin bufop bufon cmc gpp gnp gpn gnn vdd 0 nbias pbias abn abp fdb
-xcmfb bufop bufon vcm cmc vdd 0 nbias pbias cmfb
+* each buffer alone as a unity buffer, loaded as in the filter
+.include benches/buffers.inc
 vbufp bufsp vcm dc 0 pulse(0 5m 20n 1n 1n 300n 2u)
 vbufn bufsn vcm dc 0 pulse(0 -5m 20n 1n 1n 300n 2u)
 rbufp bufsp bufip 100
 rbufn bufsn bufin 100
-xlrfp bufop bufxp 0 rppd w=4u l=18.25u
-xlrfn bufon bufxn 0 rppd w=4u l=18.25u
-xlrg bufxp bufxn 0 rppd w=4u l=35u
-xlc1p bufop bufap cap_cmim w=51.6u l=51.6u
-xlc1n bufon bufan cap_cmim w=51.6u l=51.6u
-xlrap bufap vcm 0 rppd w=2u l=62.71u
-xlran bufan vcm 0 rppd w=2u l=62.71u
-xlrbp bufap bufyp 0 rppd w=2u l=62.71u
-xlrbn bufan bufyn 0 rppd w=2u l=62.71u
-xlcgp bufyp 0 cap_cmim w=51.6u l=51.6u
-xlcgn bufyn 0 cap_cmim w=51.6u l=51.6u
-xlisop bufop bufoutp 0 rppd w=4u l=3.59u
-xlison bufon bufoutn 0 rppd w=4u l=3.59u
-rladcp bufoutp bufadcp 50
-cladcp bufadcp 0 3p
-rladcn bufoutn bufadcn 50
-cladcn bufadcn 0 3p
+xbufout bufip bufin bufop bufon vcm vdd 0 bufout_alone
+xloadout bufop bufon vcm 0 bufout_load
+vinp insp vcm dc 0 pulse(0 0 20n 1n 1n 300n 2u)
+vinn insn vcm dc 0 pulse(0 0 20n 1n 1n 300n 2u)
+rinp insp inip 100
+rinn insn inin 100
+xbufin inip inin inop inon vcm vdd 0 bufin_alone
+xloadin inop inon vcm 0 bufin_load
 
 .control
 set num_threads=1
 let worst = 0
 
-* case 1 is the buffer alone; cases 2 to 5 step y or z of op-amp 1 or 2
-foreach case 1 2 3 4 5
+* case 1 is the output buffer alone, case 6 the input buffer alone; cases 2 to 5 step y or z
+* of op-amp 1 or 2 inside the filter
+foreach case 1 2 3 4 5 6
   if $case = 1
     set node = bufop
     set nodeb = bufon
@@ -86,6 +76,14 @@ foreach case 1 2 3 4 5
     set node = xdut.o2p
     set nodeb = xdut.o2n
   end
+  if $case = 6
+    alter @v.xdut.xa2.vholdzp[pulse] = [ 0 0 20n 1n 1n 300n 2u ]
+    alter @v.xdut.xa2.vholdzn[pulse] = [ 0 0 20n 1n 1n 300n 2u ]
+    alter @vinp[pulse] = [ 0 5m 20n 1n 1n 300n 2u ]
+    alter @vinn[pulse] = [ 0 -5m 20n 1n 1n 300n 2u ]
+    set node = inop
+    set nodeb = inon
+  end
   save $node $nodeb
   tran 0.2n 700n 0 0.2n
   let out = v($node) - v($nodeb)
@@ -108,7 +106,7 @@ foreach case 1 2 3 4 5
 end
 
 * worst of both edges of every case; a case whose step is not near 10 mV gives no figure
-let overshoot = vector(10)
+let overshoot = vector(12)
 let overshoot[0] = $rise1
 let overshoot[1] = $fall1
 let overshoot[2] = $rise2
@@ -119,12 +117,15 @@ let overshoot[6] = $rise4
 let overshoot[7] = $fall4
 let overshoot[8] = $rise5
 let overshoot[9] = $fall5
-let steps = vector(5)
+let overshoot[10] = $rise6
+let overshoot[11] = $fall6
+let steps = vector(6)
 let steps[0] = $step1
 let steps[1] = $step2
 let steps[2] = $step3
 let steps[3] = $step4
 let steps[4] = $step5
+let steps[5] = $step6
 let overshoot_pct = vecmax(overshoot)
 if vecmin(steps) ge 8
   if vecmax(steps) le 12

@@ -2,11 +2,11 @@
 xbias vdd vss nbias pbias abn abp bias
 
 * input buffer, y to x
-xfdb1 yp yn xp xn cmxi g1pp g1np g1pn g1nn vdd vss nbias pbias abn abp fdb
+xfdb1 yp yn xp xn cmxi g1pp g1np g1pn g1nn vdd vss nbias pbias abn abp fdb_in
 * x current copied to z
 xmirror g1pp g1np g1pn g1nn zp zn cmzi vdd vss nbias pbias xzmirror
 * output buffer, z to o
-xfdb2 zp zn op on cmoi g2pp g2np g2pn g2nn vdd vss nbias pbias abn abp fdb
+xfdb2 zp zn op on cmoi g2pp g2np g2pn g2nn vdd vss nbias pbias abn abp fdb_out
 
 * compensation
 xczp zp vss cap_cmim w=44.6u l=44.6u $ 3 pf to vss, loop crossover near 1 / (2 pi rf cz)

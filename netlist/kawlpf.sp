@@ -1,29 +1,29 @@
 .subckt kawlpf inp inn outp outn vcm vdd vss
 
 * section 1, k = 1.152 and q = 0.541 before the op-amps are counted
-xr1ap inp a1p vss rppd w=2u l=61.94u   $ 8.04 kohm, the 100 ohm source brings it to r
-xr1an inn a1n vss rppd w=2u l=61.94u   $ 8.04 kohm
-xr1bp a1p y1p vss rppd w=2u l=62.71u   $ r = 8.14 kohm centres f-3db at 4.265 mhz with the op-amps in place
-xr1bn a1n y1n vss rppd w=2u l=62.71u   $ r
-xc1p a1p o1p cap_cmim w=51.6u l=51.6u  $ c1 = 4.0 pf
-xc1n a1n o1n cap_cmim w=51.6u l=51.6u  $ c1
-xcg1p y1p vss cap_cmim w=51.6u l=51.6u $ cg = 4.0 pf to vss, never across y+ and y-
-xcg1n y1n vss cap_cmim w=51.6u l=51.6u $ cg
+xr1ap inp a1p vss rppd w=2u l=33.4u   $ 8.04 kohm, the 100 ohm source brings it to r
+xr1an inn a1n vss rppd w=2u l=33.4u   $ 8.04 kohm
+xr1bp a1p y1p vss rppd w=2u l=34.2u   $ r = 8.14 kohm centres f-3db at 4.265 mhz with the op-amps in place
+xr1bn a1n y1n vss rppd w=2u l=34.2u   $ r
+xc1p a1p o1p cap_cmim w=70.66u l=70.66u  $ c1 = 4.0 pf
+xc1n a1n o1n cap_cmim w=70.66u l=70.66u  $ c1
+xcg1p y1p vss cap_cmim w=70.66u l=70.66u $ cg = 4.0 pf to vss, never across y+ and y-
+xcg1n y1n vss cap_cmim w=70.66u l=70.66u $ cg
 
 xa1 y1p y1n x1p x1n z1p z1n o1p o1n vcm vdd vss fdcfoa
 xrf1p o1p x1p vss rppd w=4u l=18.25u   $ rf = 1.2 kohm sets the loop bandwidth
 xrf1n o1n x1n vss rppd w=4u l=18.25u   $ rf
-xrg1 x1p x1n vss rppd w=2u l=78.16u    $ 10.14 kohm, k1 = 1.249 with the 100 kohm that the x pin shows per side
+xrg1 x1p x1n vss rppd w=2u l=78.3u    $ 10.14 kohm, k1 = 1.249 with the 100 kohm that the x pin shows per side
 
 * section 2, k = 2.235 and q = 1.307 before the op-amps are counted
-xr2ap o1p a2p vss rppd w=2u l=62.71u   $ r
-xr2an o1n a2n vss rppd w=2u l=62.71u   $ r
-xr2bp a2p y2p vss rppd w=2u l=62.71u   $ r
-xr2bn a2n y2n vss rppd w=2u l=62.71u   $ r
-xc2p a2p o2p cap_cmim w=51.6u l=51.6u  $ c1
-xc2n a2n o2n cap_cmim w=51.6u l=51.6u  $ c1
-xcg2p y2p vss cap_cmim w=51.6u l=51.6u $ cg
-xcg2n y2n vss cap_cmim w=51.6u l=51.6u $ cg
+xr2ap o1p a2p vss rppd w=2u l=34.2u   $ r
+xr2an o1n a2n vss rppd w=2u l=34.2u   $ r
+xr2bp a2p y2p vss rppd w=2u l=34.2u   $ r
+xr2bn a2n y2n vss rppd w=2u l=34.2u   $ r
+xc2p a2p o2p cap_cmim w=70.66u l=70.66u  $ c1
+xc2n a2n o2n cap_cmim w=70.66u l=70.66u  $ c1
+xcg2p y2p vss cap_cmim w=70.66u l=70.66u $ cg
+xcg2n y2n vss cap_cmim w=70.66u l=70.66u $ cg
 
 xa2 y2p y2n x2p x2n z2p z2n o2p o2n vcm vdd vss fdcfoa
 xrf2p o2p x2p vss rppd w=4u l=18.25u   $ rf

@@ -1,4 +1,4 @@
-.subckt fdb ip in op on cmc gpp gnp gpn gnn vdd vss nbias pbias abn abp
+.subckt fdb_in ip in op on cmc gpp gnp gpn gnn vdd vss nbias pbias abn abp
 
 * input pair
 * At 2.7 V the tails sit near 0.3 V, below the 0.35 V rule, because a wider pair would steer fully
@@ -62,4 +62,4 @@ xnlower nstack nstack vss vss sg13_hv_nmos w=2u l=4u $ 1.24 V, also the sink cas
 xpfeed pcascode nbias vss vss sg13_hv_nmos w=4u l=2u $ nbias unit, 10 uA
 xpdiode pcascode pcascode vdd vdd sg13_hv_pmos w=1.5u l=2u $ vdd - 1.62 V, loads near vdd - 0.46 V
 
-.ends fdb
+.ends fdb_in
