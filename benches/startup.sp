@@ -1,4 +1,4 @@
-kawlpf start-up, worst of a 10 us ramp, a 1 ms ramp and a dead start
+kawlpf start-up, worst of a 10 us ramp, a 1 ms ramp, a dead start and a start with x and o low
 .include netlist/fdcfoa_core.sp
 .include netlist/kawlpf.sp
 .include benches/board.inc
@@ -8,9 +8,24 @@ kawlpf start-up, worst of a 10 us ramp, a 1 ms ramp and a dead start
 * timestep too small near vdd = 1.3 V
 .option method=gear reltol=1e-5
 
-* vdd reaches its final value at t = rise; the operating point sees the final value
-.param rise=10u
-vdd vdd 0 dc {vdd} pwl(0 0 {rise} {vdd})
+* vdd rises from start to its final value at t = rise
+.param rise=10u start=0
+vdd vdd 0 dc {vdd} pwl(0 {start} {rise} {vdd})
+
+* case 4 holds x and o of both op-amps at 0 v until t = 10 ns, so the operating point has the
+* bias, vcm and y settled with the feedback pairs of both buffers cut off. .ic on these nets
+* did not hold: the constrained operating point failed and the transient one dropped it.
+.param hold=0
+vhold hold 0 dc {hold} pwl(0 {hold} 10n {hold} 11n 0)
+.model holdswitch sw vt=0.5 vh=0.1 ron=1 roff=1e12
+shx1p xdut.x1p 0 hold 0 holdswitch
+shx1n xdut.x1n 0 hold 0 holdswitch
+sho1p xdut.o1p 0 hold 0 holdswitch
+sho1n xdut.o1n 0 hold 0 holdswitch
+shx2p xdut.x2p 0 hold 0 holdswitch
+shx2n xdut.x2n 0 hold 0 holdswitch
+sho2p xdut.o2p 0 hold 0 holdswitch
+sho2n xdut.o2n 0 hold 0 holdswitch
 
 * the op-amp as in fdcfoa.sp, with its supply current brought out
 .subckt fdcfoa yp yn xp xn zp zn op on vcm vdd vss
@@ -29,6 +44,8 @@ set num_threads=1
 op
 let healthy1 = i(v.xdut.xa1.vsupply)
 let healthy2 = i(v.xdut.xa2.vsupply)
+let vdd_final = v(vdd)
+set vddfinal = "$&vdd_final"
 let idd1_op_ma = healthy1*1e3
 let idd2_op_ma = healthy2*1e3
 echo "idd1_op_ma = $&idd1_op_ma"
@@ -42,7 +59,9 @@ if healthy2 lt 0.3m
   set settled = 0
 end
 
-foreach case 1 2 3
+foreach case 1 2 3 4
+  alterparam start=0
+  alterparam hold=0
   if $case = 1
     alterparam rise=10u
     set reach = 10e-6
@@ -60,6 +79,15 @@ foreach case 1 2 3
   if $case = 3
     alterparam rise=10n
     set reach = 10e-9
+    set stop = 25e-6
+    set step = 20n
+    set limit = 20000
+  end
+  if $case = 4
+    alterparam rise=10n
+    alterparam start=$vddfinal
+    alterparam hold=1
+    set reach = 11e-9
     set stop = 25e-6
     set step = 20n
     set limit = 20000
@@ -82,6 +110,24 @@ foreach case 1 2 3
     set complete = 0
     set settled = 0
     echo "case $case: stopped at the point limit of $limit, at t = $&t_end s, vdd = $&v_end V"
+  end
+
+  * case 4 counts only if x and o were held low with the bias running
+  if $case = 4
+    let held = abs(v(xdut.x1p)[0]) + abs(v(xdut.x1n)[0]) + abs(v(xdut.o1p)[0]) + abs(v(xdut.o1n)[0])
+    let held = held + abs(v(xdut.x2p)[0]) + abs(v(xdut.x2n)[0]) + abs(v(xdut.o2p)[0]) + abs(v(xdut.o2n)[0])
+    let biased = abs(i(v.xdut.xa1.vsupply)[0]) gt 0.1m and abs(i(v.xdut.xa2.vsupply)[0]) gt 0.1m
+    let x_start_v = v(xdut.x1p)[0]
+    let idd1_start_ma = i(v.xdut.xa1.vsupply)[0]*1e3
+    echo "case 4: x1p $&x_start_v V and op-amp 1 $&idd1_start_ma mA at t = 0"
+    if held gt 0.08
+      set settled = 0
+      echo "case 4: x and o were not held at 0 v"
+    end
+    if biased = 0
+      set settled = 0
+      echo "case 4: the bias was not running at t = 0"
+    end
   end
 
   * out of band: a common mode more than 20 mV from vcm, or a supply current more than 5 %
@@ -115,10 +161,11 @@ foreach case 1 2 3
 end
 
 * no figure unless every case ended settled at its healthy operating point
-let cases = vector(3)
+let cases = vector(4)
 let cases[0] = $tcase1
 let cases[1] = $tcase2
 let cases[2] = $tcase3
+let cases[3] = $tcase4
 let t_start_us = vecmax(cases)
 if $settled = 1
   echo "t_start_us = $&t_start_us"
