@@ -12,9 +12,12 @@ vdd vdd 0 dc {vdd}
 .control
 set num_threads=1
 * vsig1 moves each side by one volt, so the differential input is twice vsig1
-noise v(outp,outn) vsig1 lin 1 1meg 1meg
+* the last argument keeps every device's own density for the breakdown by block
+noise v(outp,outn) vsig1 lin 1 1meg 1meg 1
 setplot noise1
 let vn_nv = 2*inoise_spectrum*1e9
 echo "vn_nv = $&vn_nv"
+set filetype=ascii
+write noise_devices.raw all
 .endc
 .end
