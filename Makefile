@@ -4,7 +4,7 @@ VENV := build/venv
 PYTHON ?= $(VENV)/bin/python
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: sim test layout model crossings sweeps clean
+.PHONY: sim test layout model supply crossings sweeps clean
 
 # the filter at tt, figures printed and the response plotted
 sim: | $(VENV)/bin/python
@@ -32,7 +32,31 @@ $(VENV)/bin/python:
 	python3 -m venv $(VENV)
 	$(VENV)/bin/python -m pip install --quiet --no-cache-dir -r requirements.txt
 
-layout model crossings sweeps:
+# fixed-supply transients from the bias cell's start to 3.6 v at each corner, logs in build/supply
+SUPPLIES := 1.5,1.6,1.7,1.8,1.9,2.0,2.1,2.2,2.3,2.4,2.5,2.6,2.7,2.8,2.9,3.0,3.1,3.2,3.3,3.4,3.5,3.6
+CORNERS := tt slow_hot slow_cold fast_cold
+supply: | $(VENV)/bin/python
+	@mkdir -p build/supply
+	@set -o pipefail; for corner in $(CORNERS); do \
+		$(SIGNOFF) sim benches/sweeps.toml supply --corner $$corner --at vdd=$(SUPPLIES) \
+			2>&1 | tee build/supply/$$corner.log || exit 1; \
+		cp build/signoff/sweeps.sim.supply/spec/values.csv build/supply/$$corner.csv; \
+	done
+
+# each block's shortest benches once at the crossings outside the four corners, logs in
+# build/crossings
+CROSSINGS := ss_cold_3v6 ff_hot_2v7 ss_bcs ff_wcs
+CROSSING_BENCHES := ac fdbcm fdbstep stb iq noise
+crossings: | $(VENV)/bin/python
+	@mkdir -p build/crossings
+	@set -o pipefail; for bench in $(CROSSING_BENCHES); do \
+		for corner in $(CROSSINGS); do \
+			$(SIGNOFF) sim benches/sweeps.toml $$bench --corner $$corner \
+				2>&1 | tee build/crossings/$$bench.$$corner.log || exit 1; \
+		done; \
+	done
+
+layout model sweeps:
 	@echo "make $@: not built yet, see signoff/pending" >&2; exit 1
 
 clean:
