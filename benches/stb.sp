@@ -30,8 +30,8 @@ ipcmo 0 cmod dc 0 ac 0
 set num_threads=1
 
 * loop gain is the return ratio of tian's method. phase margin is the angle between the loop
-* gain at its last unity crossing and -1, so it needs no phase unwrapping; a loop whose gain
-* stays below unity prints 180. stability itself is also seen in the tran and fdbstep runs.
+* gain and -1 at each unity crossing, interpolated between points, so it needs no phase
+* unwrapping; the worst crossing counts, and a loop whose gain stays below unity prints 180.
 foreach n 1 2
 
   * common-mode loops
@@ -50,14 +50,15 @@ foreach n 1 2
     let vv = {$vplot}.vv
     let iv = {$vplot}.iv
     let loopgain = -1/(1-1/(2*(iv*vi - vv*ii) + vv + ii))
-    let gmag = mag(loopgain)
-    let gphase = 180/pi*ph(loopgain)
-    let pm = 180
-    if vecmax(gmag) gt 1
-      meas ac fcross when gmag=1 fall=last
-      meas ac phcross find gphase at=fcross
-      let pm = 180 - abs(phcross)
-    end
+    let excess = mag(loopgain) - 1
+    let margin = 180 - abs(180/pi*ph(loopgain))
+    let last = length(excess) - 1
+    let before = excess[0,last-1]
+    let after = excess[1,last]
+    let crossed = before*after le 0
+    let share = before/(before - after + 1e-30)
+    let found = margin[0,last-1] + share*(margin[1,last] - margin[0,last-1])
+    let pm = vecmin(crossed*found + (1 - crossed)*180)
     echo "pm_{$loop}{$n}_deg = $&pm"
   end
 
@@ -81,12 +82,16 @@ foreach n 1 2
     let vv = {$vplot}.vv
     let iv = {$vplot}.iv
     let loopgain = -1/(1-1/(2*(iv*vi - vv*ii) + vv + ii))
-    let gmag = mag(loopgain)
     if $sign < 0
-      let gphase = 180/pi*ph(loopgain)
-      meas ac fcross when gmag=1 fall=last
-      meas ac phcross find gphase at=fcross
-      let pm = 180 - abs(phcross)
+      let excess = mag(loopgain) - 1
+      let margin = 180 - abs(180/pi*ph(loopgain))
+      let last = length(excess) - 1
+      let before = excess[0,last-1]
+      let after = excess[1,last]
+      let crossed = before*after le 0
+      let share = before/(before - after + 1e-30)
+      let found = margin[0,last-1] + share*(margin[1,last] - margin[0,last-1])
+      let pm = vecmin(crossed*found + (1 - crossed)*180)
       echo "pm_dm{$n}_deg = $&pm"
     else
       let gdb = db(loopgain)
