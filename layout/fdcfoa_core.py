@@ -1,0 +1,653 @@
+"""Draw fdcfoa_core from its netlists with the kit's PCells, and write the joined LVS schematic.
+
+Run with a Python that has the klayout module (make layout uses $PYTHON_EXE). Every device of the
+flattened core is drawn with the schematic's own sizes, so a netlist change needs at most an update
+of the row and group tables below.
+"""
+
+import os
+import re
+import sys
+import time
+from dataclasses import dataclass, field
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[1]
+KIT = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.tech/klayout/python"
+sys.path[:0] = [str(KIT), str(KIT / "pycell4klayout-api/source/python")]
+import klayout.db as db  # noqa: E402
+
+sys.modules.setdefault("pya", db)
+import sg13g2_pycell_lib  # noqa: E402,F401
+
+CELL = "fdcfoa_core"
+FILES = ["bias", "cmfb", "fdb_in", "fdb_out", "xzmirror", CELL]
+GDS = ROOT / "build/gds" / f"{CELL}.gds"
+SCHEMATIC = ROOT / "build/lvs" / f"{CELL}.sp"
+SUPPLIES = ("vdd", "vss")
+
+# rows from the top edge down: name, kind, blocks whose other devices of that kind go there
+ROWS = [
+    ("edge", "cap", [""]),
+    ("bias_p", "pmos", ["xbias"]),
+    ("bias_n", "nmos", ["xbias"]),
+    ("bias_r", "res", ["xbias"]),
+    ("cmfb_c", "cap", ["xcmx", "xcmz", "xcmo"]),
+    ("cmfb_p", "pmos", ["xcmx", "xcmz", "xcmo"]),
+    ("cmfb_n", "nmos", ["xcmx", "xcmz", "xcmo"]),
+    ("cmfb_r", "res", ["xcmx", "xcmz", "xcmo"]),
+    ("in_c", "cap", ["xfdb1"]),
+    ("in_p", "pmos", ["xfdb1"]),
+    ("in_n", "nmos", ["xfdb1"]),
+    ("in_pairs_a", "nmos", []),
+    ("in_pairs_b", "nmos", []),
+    ("in_r", "res", ["xfdb1"]),
+    ("mirror_p", "pmos", ["xmirror"]),
+    ("mirror_n", "nmos", ["xmirror"]),
+    ("mirror_r", "res", ["xmirror"]),
+    ("out_r", "res", ["xfdb2"]),
+    ("out_pairs_a", "nmos", []),
+    ("out_pairs_b", "nmos", []),
+    ("out_n", "nmos", ["xfdb2"]),
+    ("out_p", "pmos", ["xfdb2"]),
+    ("out_c", "cap", ["xfdb2"]),
+]
+
+
+def pairs(block):
+    return lambda d, _: d.block == block and d.mos and d.local["g"] in ("ip", "in", "op", "on")
+
+
+def degeneration(block):
+    def select(d, devices):
+        sources = {p.pins["s"] for p in devices if pairs(block)(p, devices)}
+        return d.block == block and d.kind == "res" and bool(sources & {d.pins["a"], d.pins["b"]})
+    return select
+
+
+def loads(block):
+    return lambda d, devices: (d.block == block and d.kind == "pmos" and d.local["d"] not in ("op", "on")
+                               and partner(d, devices) is not None)
+
+
+def outputs(block, mirror):
+    return lambda d, _: d.mos and ((d.block == block and d.local["d"] in ("op", "on"))
+                                   or (d.block == mirror and d.local["g"] in ("gpp", "gnp", "gpn", "gnn")))
+
+
+# matching groups, placed first in their rows: name, rows (by kind), arrangement, dummies, selector
+GROUPS = [
+    ("edge caps", {"cap": ["edge"]}, "paired", False,
+     lambda d, _: d.kind == "cap" and (d.block == "" or d.block == "xbias")),
+    ("input pairs", {"nmos": ["in_pairs_a", "in_pairs_b"]}, "centroid", True, pairs("xfdb1")),
+    ("input degeneration", {"res": ["in_r"]}, "interleaved", False, degeneration("xfdb1")),
+    ("input loads", {"pmos": ["in_p"]}, "paired", True, loads("xfdb1")),
+    ("outputs and z replicas", {"pmos": ["in_p"], "nmos": ["in_n"]}, "by gate", False, outputs("xfdb1", "xmirror")),
+    ("output pairs", {"nmos": ["out_pairs_a", "out_pairs_b"]}, "centroid", True, pairs("xfdb2")),
+    ("output degeneration", {"res": ["out_r"]}, "interleaved", False, degeneration("xfdb2")),
+    ("output loads", {"pmos": ["out_p"]}, "paired", True, loads("xfdb2")),
+]
+
+LAYERS = {"activ": (1, 0), "gatpoly": (5, 0), "cont": (6, 0), "m1": (8, 0), "via1": (19, 0), "m2": (10, 0),
+          "via2": (29, 0), "m3": (30, 0), "via3": (49, 0), "m4": (50, 0), "via4": (66, 0), "m5": (67, 0),
+          "topvia1": (125, 0), "tm1": (126, 0), "nwell": (31, 0), "psd": (14, 0), "tgo": (44, 0)}
+LABELS = {"m3": (30, 25), "m4": (50, 25)}
+KINDS = {"sg13_hv_nmos": ("nmos", "d g s b"), "sg13_hv_pmos": ("pmos", "d g s b"),
+         "rppd": ("res", "a b body"), "cap_cmim": ("cap", "top bottom")}
+PCELLS = {"nmos": "nmosHV", "pmos": "pmosHV", "res": "rppd", "cap": "cmim"}
+
+SEGMENT = 50.0     # longest rppd piece; longer resistors are split in series
+PITCH = 0.6        # metal2 lines, metal3 tracks, metal4 spines
+TAP = {"nmos": 0.8, "pmos": 1.0}
+CLEAR = 1.2        # taps to devices
+WELL = 0.7         # nwell around its ties
+MIN_CHANNEL = 4.5  # keeps wells and buried layers of neighbouring rows apart
+
+
+@dataclass
+class Device:
+    path: str
+    block: str
+    kind: str
+    pins: dict
+    local: dict
+    params: dict
+
+    @property
+    def mos(self):
+        return self.kind in ("nmos", "pmos")
+
+    @property
+    def body(self):
+        return self.pins.get("b", "vss")
+
+
+@dataclass
+class Unit:
+    kind: str
+    params: dict
+    nets: dict
+    body: str = "vss"
+    owner: object = None
+    x: float = 0.0
+    cell: object = None
+
+
+@dataclass
+class Row:
+    name: str
+    kind: str
+    items: list = field(default_factory=list)
+    y: float = 0.0
+    height: float = 0.0
+    pins: list = field(default_factory=list)
+
+
+def value(text):
+    number = re.fullmatch(r"([-+0-9.e]+)([a-z]*)", text.lower())
+    scale = {"": 1e6, "u": 1.0, "n": 1e-3, "p": 1e-6, "m": 1e3}[number[2][:1]]
+    return float(number[1]) * scale
+
+
+def read_netlists():
+    subckts = {}
+    for name in FILES:
+        lines = []
+        for raw in (ROOT / "netlist" / f"{name}.sp").read_text().splitlines():
+            line = raw.split("$")[0].strip()
+            if not line or line.startswith("*"):
+                continue
+            if line.startswith("+"):
+                lines[-1] += " " + line[1:]
+            else:
+                lines.append(line)
+        body = None
+        for line in lines:
+            words = line.split()
+            if words[0].lower() == ".subckt":
+                body = subckts[words[1]] = ([w for w in words[2:] if "=" not in w], [])
+            elif words[0].lower() == ".ends":
+                body = None
+            elif body is not None:
+                body[1].append(words)
+    return subckts
+
+
+def flatten(subckts):
+    devices = []
+
+    def walk(elements, prefix, block, nets):
+        for words in elements:
+            name, params = words[0], dict(w.lower().split("=", 1) for w in words[1:] if "=" in w)
+            *nodes, model = [w for w in words[1:] if "=" not in w]
+            if name[0].lower() == "c":
+                continue
+            mapped = [nets.get(node, prefix + node) for node in nodes]
+            if model in subckts:
+                walk(subckts[model][1], prefix + name + ".", block or name, dict(zip(subckts[model][0], mapped)))
+            elif model in KINDS:
+                kind, order = KINDS[model]
+                if "m" in params:
+                    sys.exit(f"{prefix}{name}: m= is not drawn")
+                devices.append(Device(prefix + name, block, kind, dict(zip(order.split(), mapped)),
+                                      dict(zip(order.split(), nodes)),
+                                      {k: value(v) if k != "ng" else int(v) for k, v in params.items()}))
+            else:
+                sys.exit(f"{prefix}{name}: {model} is not a kit device")
+
+    ports = subckts[CELL][0]
+    walk(subckts[CELL][1], "", "", {p: p for p in ports})
+    return ports, devices
+
+
+def partner(device, devices):
+    """The device whose name differs from this one's only in one p for n, as xinput_p and xinput_n."""
+    words = device.path.split("_")
+    for other in devices:
+        theirs = other.path.split("_")
+        if other is device or len(theirs) != len(words) or other.kind != device.kind:
+            continue
+        differ = [(a, b) for a, b in zip(words, theirs) if a != b]
+        if len(differ) == 1 and differ[0][0][:-1] == differ[0][1][:-1] and {differ[0][0][-1], differ[0][1][-1]} == {"p", "n"}:
+            return other
+    return None
+
+
+# units: the pieces that are drawn, one pcell each
+
+def split(device, count):
+    """count units of a device: fingers shared out, or an rppd cut in series."""
+    p = device.params
+    if device.mos:
+        ng = p.get("ng", 1)
+        return [Unit(device.kind, {"w": p["w"] * (ng // count) / ng, "l": p["l"], "ng": ng // count},
+                     {"g": device.pins["g"], "s": device.pins["s"], "d": device.pins["d"]}, device.body, device)
+                for _ in range(count)]
+    if device.kind == "cap":
+        return [Unit("cap", {"w": p["w"], "l": p["l"]}, {"top": device.pins["top"], "bottom": device.pins["bottom"]},
+                     owner=device)]
+    pieces = max(1, -(-p["l"] // SEGMENT))
+    length = round(p["l"] / pieces, 3)
+    nodes = [device.pins["a"]] + [f"{device.path}#{k}" for k in range(1, int(pieces))] + [device.pins["b"]]
+    units = []
+    for k in range(int(pieces)):
+        lower, upper = (nodes[k], nodes[k + 1]) if k % 2 == 0 else (nodes[k + 1], nodes[k])
+        units.append(Unit("res", {"w": p["w"], "l": length}, {"bottom": lower, "top": upper}, owner=device))
+    return units
+
+
+def unit_count(device, wanted):
+    if not device.mos:
+        return None
+    ng = device.params.get("ng", 1)
+    return max(k for k in range(1, min(ng, wanted) + 1) if ng % k == 0)
+
+
+def dummy(unit):
+    return Unit(unit.kind, {"w": unit.params["w"] / unit.params["ng"], "l": unit.params["l"], "ng": 1},
+                {t: unit.body for t in ("g", "s", "d")}, unit.body)
+
+
+def arrange(devices, arrangement, rows, dummies):
+    """Units of a matching group, row by row."""
+    if arrangement == "centroid":
+        members = sorted(devices, key=lambda d: d.local["g"])
+        ng = members[0].params.get("ng", 1)
+        count = 4 if ng % 4 == 0 else 2 if ng % 2 == 0 else 1
+        units = {d.path: split(d, count) for d in members}
+        first = [units[d.path][0] for d in members]
+        if count == 4:
+            result = {rows[0]: first + [units[d.path][1] for d in reversed(members)],
+                      rows[1]: [units[d.path][2] for d in reversed(members)] + [units[d.path][3] for d in members]}
+        elif count == 2:
+            result = {rows[0]: first, rows[1]: [units[d.path][1] for d in reversed(members)]}
+        else:
+            result = {rows[0]: first, rows[1]: []}
+    else:
+        order, done = [], set()
+        for d in devices:
+            if d.path in done:
+                continue
+            mate = partner(d, devices) if arrangement != "by gate" else None
+            done.add(d.path)
+            if mate is not None and mate.path not in done and (not d.mos or d.body == mate.body):
+                done.add(mate.path)
+                count = unit_count(d, 6) or max(len(split(d, 1)), len(split(mate, 1)))
+                a, b = split(d, count or 1), split(mate, count or 1)
+                for k in range(max(len(a), len(b))):
+                    pair = [a[k] if k < len(a) else None, b[k] if k < len(b) else None]
+                    order += [u for u in (pair if k % 2 == 0 else pair[::-1]) if u is not None]
+            else:
+                order += split(d, 1)
+        if arrangement == "by gate":
+            order.sort(key=lambda u: u.nets["g"])
+        if arrangement == "interleaved":
+            pools = [[u for u in order if u.owner is d] for d in devices]
+            order = [pool[k] for k in range(max(map(len, pools))) for pool in pools if k < len(pool)]
+        result = {rows[0]: order}
+    if dummies:
+        for units in result.values():
+            if units:
+                units[:0] = [dummy(units[0])]
+                units.append(dummy(units[-1]))
+    return result
+
+
+class Drawing:
+    def __init__(self):
+        self.layout = db.Layout()
+        self.top = self.target = self.layout.create_cell(CELL)
+        self.layers = {name: self.layout.layer(*number) for name, number in LAYERS.items()}
+        self.cells = {}
+
+    def box(self, layer, x0, y0, x1, y1):
+        self.target.shapes(self.layers[layer]).insert(db.DBox(min(x0, x1), min(y0, y1), max(x0, x1), max(y0, y1)))
+
+    def square(self, layer, x, y, half):
+        self.box(layer, x - half, y - half, x + half, y + half)
+
+    def via(self, lower, x, y):
+        """One via between two metals, each with a pad of 0.3 um."""
+        self.square(lower, x, y, 0.15)
+        self.square({"m1": "via1", "m2": "via2", "m3": "via3", "m4": "via4"}[lower], x, y, 0.095)
+        self.square({"m1": "m2", "m2": "m3", "m3": "m4", "m4": "m5"}[lower], x, y, 0.15)
+
+    def pcell(self, kind, params):
+        text = {k: (str(v) if k == "ng" else f"{v:.4f}".rstrip("0").rstrip(".") + "u") for k, v in params.items()}
+        key = (kind, tuple(sorted(text.items())))
+        if key not in self.cells:
+            cell = self.layout.create_cell(PCELLS.get(kind, kind), "SG13_dev", text)
+            if cell is None:
+                sys.exit(f"the kit's {kind} pcell refused {text}")
+            self.cells[key] = cell
+        return self.cells[key]
+
+    def place(self, cell, x, y):
+        self.target.insert(db.DCellInstArray(cell.cell_index(), db.DTrans(x, y)))
+
+    def boxes(self, cell, layer):
+        region = db.Region(cell.begin_shapes_rec(self.layout.layer(*LAYERS[layer]))).merged()
+        return sorted((b.left * 1e-3, b.bottom * 1e-3, b.right * 1e-3, b.top * 1e-3) for b in (p.bbox() for p in region.each()))
+
+
+def measure(drawing, unit):
+    """Make the unit's pcell and return the width that the unit takes in its row."""
+    unit.cell = drawing.pcell(unit.kind, unit.params)
+    if unit.kind in ("nmos", "pmos"):
+        active = drawing.boxes(unit.cell, "activ")
+        unit.active = (min(b[0] for b in active), min(b[1] for b in active), max(b[2] for b in active), max(b[3] for b in active))
+        x0, y0, x1, y1 = unit.active
+        unit.strips = [(b[0] + b[2]) / 2 for b in drawing.boxes(unit.cell, "m1") if b[1] <= y0 + 0.01 and b[3] >= y1 - 0.01]
+        unit.gates = [(b[0], b[2]) for b in drawing.boxes(unit.cell, "gatpoly")]
+        unit.height = y1 - y0
+        return 0.8 + (x1 - x0) + 0.4
+    if unit.kind == "res":
+        unit.height = unit.params["l"]
+        return unit.params["w"] + 1.6
+    unit.height = unit.params["l"]
+    return max(unit.params["w"], 4.0) + 1.2 + 3.0
+
+
+def draw_mos(drawing, unit, x, y):
+    """Fingers joined below by poly, sources above on metal1, drains across on metal2; one metal2 line per net."""
+    x0, y0, x1, y1 = unit.active
+    ox, oy = x + 0.8, y
+    drawing.place(unit.cell, ox - x0, oy - y0)
+    height, pins = unit.height, []
+    gates = [(ox + a - x0, ox + b - x0) for a, b in unit.gates]
+    strips = [ox + s - x0 for s in unit.strips]
+
+    # gate
+    gx = ox - 0.45
+    for left, right in gates:
+        drawing.box("gatpoly", left, oy - 0.42, right, oy - 0.1)
+    drawing.box("gatpoly", gx - 0.15, oy - 0.72, gates[-1][1], oy - 0.42)
+    drawing.square("cont", gx, oy - 0.57, 0.08)
+    drawing.via("m1", gx, oy - 0.57)
+    pins.append((unit.nets["g"], gx, oy - 0.72))
+
+    # sources
+    sources, drains = strips[0::2], strips[1::2]
+    for s in sources:
+        drawing.box("m1", s - 0.08, oy + height - 0.1, s + 0.08, oy + height + 0.42)
+    drawing.box("m1", sources[0] - 0.15, oy + height + 0.42, max(sources[-1] + 0.08, sources[0] + 0.15), oy + height + 0.72)
+    drawing.via("m1", sources[0], oy + height + 0.57)
+    pins.append((unit.nets["s"], sources[0], oy + height + 0.42))
+
+    # drains
+    middle = oy + height / 2
+    for d in drains:
+        drawing.via("m1", d, middle)
+    drawing.box("m2", drains[0] - 0.15, middle - 0.15, drains[-1] + 0.15, middle + 0.15)
+    pins.append((unit.nets["d"], drains[0], middle - 0.15))
+    return pins
+
+
+def draw_res(drawing, unit, x, y, joins):
+    w, length = unit.params["w"], unit.params["l"]
+    ox, oy = x + 0.5, y
+    drawing.place(unit.cell, ox, oy)
+    centre, side, pins = ox + w / 2, ox + w + 0.65, []
+    if "top" not in joins:
+        drawing.via("m1", centre, oy + length + 0.28)
+        pins.append((unit.nets["top"], centre, oy + length + 0.13))
+    if "bottom" not in joins:
+        drawing.via("m1", centre, oy - 0.28)
+        drawing.box("m2", centre - 0.15, oy - 0.43, side + 0.145, oy - 0.13)
+        pins.append((unit.nets["bottom"], side, oy - 0.43))
+    return pins
+
+
+def draw_cap(drawing, unit, x, y):
+    """Both plates brought up to metal4: the bottom by a metal5 tab, the top by a topmetal1 tab and a metal5 island."""
+    w, length = unit.params["w"], unit.params["l"]
+    ox, oy = x + 0.6, y + 0.6
+    drawing.place(unit.cell, ox, oy)
+    plate = drawing.boxes(unit.cell, "tm1")[0]
+    top = oy + length
+
+    drawing.box("m5", ox + 0.2, top, ox + 1.0, top + 1.6)
+    drawing.via("m4", ox + 0.6, top + 1.3)
+    bottom_pin = (unit.nets["bottom"], ox + 0.6, top + 1.15)
+
+    drawing.box("tm1", ox + 2.0, oy + plate[3] - 0.5, ox + 3.64, top + 3.1)
+    drawing.box("m5", ox + 2.32, top + 1.3, ox + 3.32, top + 2.9)
+    drawing.square("topvia1", ox + 2.82, top + 2.4, 0.21)
+    drawing.via("m4", ox + 2.82, top + 1.6)
+    return [bottom_pin, (unit.nets["top"], ox + 2.82, top + 1.45)]
+
+
+def build_rows(devices):
+    rows = {name: Row(name, kind) for name, kind, _ in ROWS}
+    taken = set()
+
+    def add(row, units):
+        if units:
+            rows[row].items += ["break"] * bool(rows[row].items) + units
+
+    for name, targets, arrangement, dummies, select in GROUPS:
+        chosen = [d for d in devices if d.path not in taken and select(d, devices)]
+        for kind in dict.fromkeys(d.kind for d in chosen):
+            if kind not in targets:
+                sys.exit(f"group {name} has {kind} devices and no row for them")
+            for row, units in arrange([d for d in chosen if d.kind == kind], arrangement, targets[kind], dummies).items():
+                add(row, units)
+        taken |= {d.path for d in chosen}
+    for name, kind, blocks in ROWS:
+        for block in blocks:
+            rest = [d for d in devices if d.path not in taken and d.block == block and d.kind == kind]
+            rest.sort(key=lambda d: d.body != "vdd")
+            add(name, arrange(rest, "paired", [name], False)[name] if rest else [])
+            taken |= {d.path for d in rest}
+    if missing := [d.path for d in devices if d.path not in taken]:
+        sys.exit(f"no row for {', '.join(missing)}")
+    return [rows[name] for name, _, _ in ROWS if rows[name].items]
+
+
+def draw_row(drawing, row):
+    """Draw a row in its own cell, from y = 0, and return the metal lines that it needs to its channel."""
+    drawing.target = row.cell = drawing.layout.create_cell(f"{CELL}_{row.name}")
+    units = [u for u in row.items if u != "break"]
+    for unit in units:
+        unit.width = measure(drawing, unit)
+    tallest = max(u.height for u in units)
+    pins = []
+
+    if row.kind == "nmos":
+        row.height = 2 * (TAP["nmos"] + CLEAR + 0.72) + tallest
+        base, columns, x = TAP["nmos"] + CLEAR + 0.72, [], 0.0
+        for item in ["break"] + row.items + ["break"]:
+            if item == "break":
+                columns.append(x + 1.0)
+                x += 2.8
+            else:
+                pins += draw_mos(drawing, item, x, base)
+                x += item.width
+        row.width = x
+        for y in (0.0, row.height - TAP["nmos"]):
+            drawing.place(drawing.pcell("ptap1", {"w": x - 2.0, "l": TAP["nmos"]}), 1.0, y)
+        strip = drawing.pcell("ptap1", {"w": 0.8, "l": row.height - 2 * TAP["nmos"] - 1.0})
+        for column in columns:
+            drawing.place(strip, column, TAP["nmos"] + 0.5)
+            drawing.box("m1", column + 0.25, 0.4, column + 0.55, row.height - 0.4)
+        drawing.via("m1", columns[0] + 0.4, row.height - 0.4)
+        pins.append(("vss", columns[0] + 0.4, row.height - 0.55))
+        drawing.box("tgo", 0.5, -0.4, x - 0.5, row.height + 0.4)
+
+    elif row.kind == "pmos":
+        row.height = 2 * (WELL + TAP["pmos"] + CLEAR + 0.72) + tallest
+        base, islands, x, body = WELL + TAP["pmos"] + CLEAR + 0.72, [], 0.0, None
+        for unit in units:
+            if unit.body != body:
+                if body is not None:
+                    islands.append((start, x + WELL, body))
+                    x += WELL + 3.6
+                start, body = x, unit.body
+                x += WELL + 0.9
+            pins += draw_mos(drawing, unit, x, base)
+            x += unit.width
+        islands.append((start, x + WELL, body))
+        row.width = x + WELL
+        for left, right, net in islands:
+            drawing.box("nwell", left, 0.0, right, row.height)
+            drawing.box("psd", left + WELL + 1.0, base - 0.95, right - 0.5, base + tallest + 0.95)
+            tie = drawing.pcell("ntap1", {"w": right - left - 2 * WELL, "l": TAP["pmos"]})
+            for y in (WELL, row.height - WELL - TAP["pmos"]):
+                drawing.place(tie, left + WELL, y)
+                drawing.via("m1", left + WELL + 0.3, y + TAP["pmos"] / 2)
+            pins.append((net, left + WELL + 0.3, WELL + TAP["pmos"] / 2 - 0.15))
+        drawing.box("tgo", -0.4, -0.4, row.width + 0.4, row.height + 0.4)
+
+    elif row.kind == "res":
+        row.height = 2 * (1.0 + 0.43) + tallest
+        base, x, previous = 1.43, 0.0, None
+        joins = {id(u): set() for u in units}
+        for item in row.items:
+            if item != "break" and previous is not None and previous.owner is item.owner:
+                for end in ("top", "bottom"):
+                    if previous.nets[end] == item.nets[end]:
+                        joins[id(previous)].add(end)
+                        joins[id(item)].add(end)
+            previous = item if item != "break" else None
+        previous = None
+        for item in row.items:
+            if item == "break":
+                x += 2.0
+                previous = None
+                continue
+            pins += draw_res(drawing, item, x, base, joins[id(item)])
+            if previous is not None and joins[id(previous)] & joins[id(item)]:
+                length = item.params["l"]
+                for end in joins[id(previous)] & joins[id(item)]:
+                    y = base + length + 0.13 if end == "top" else base - 0.43
+                    if previous.nets[end] == item.nets[end]:
+                        drawing.box("m1", previous.x + 0.52, y, x + 0.5 + item.params["w"] - 0.02, y + 0.3)
+            item.x, previous = x, item
+            x += item.width
+        row.width = x
+
+    else:
+        row.height = tallest + 1.2 + 3.1 + 0.5
+        x = 0.0
+        for unit in units:
+            pins += draw_cap(drawing, unit, x, 0.0)
+            x += unit.width
+        row.width = x - 3.0
+    row.pins = pins
+    drawing.target = drawing.top
+
+
+def route(drawing, rows, ports):
+    """Metal2 (metal4 from capacitors) up to one metal3 track per net in the channel above each row, and
+    metal4 spines beside the rows for nets on several rows."""
+    spans = {}
+    for index, row in enumerate(rows):
+        for net, *_ in row.pins:
+            spans.setdefault(net, set()).add(index)
+    spanning = {net: (min(found), max(found)) for net, found in spans.items() if len(found) > 1}
+
+    # spine columns, shared by nets whose rows do not overlap
+    x = max(row.width for row in rows) + 2.0
+    columns, ends = {}, []
+    for net in SUPPLIES:
+        if net in spanning:
+            columns[net] = x + 1.0
+            x += 2.6
+    for net, (first, last) in sorted(((n, s) for n, s in spanning.items() if n not in SUPPLIES), key=lambda item: item[1]):
+        free = next((k for k, end in enumerate(ends) if end < first), len(ends))
+        ends[free:free + 1] = [last]
+        columns[net] = x + 0.15 + free * PITCH
+    width = x + len(ends) * PITCH
+
+    # rows from the bottom up, each with its channel
+    y, tracks = 0.0, {}
+    for index in reversed(range(len(rows))):
+        row = rows[index]
+        row.y, top = y, y + row.height
+        drawing.place(row.cell, 0.0, row.y)
+        reach = {}
+        for net, px, _ in row.pins:
+            low, high = reach.get(net, (px, px))
+            reach[net] = (min(low, px), max(high, px))
+        lanes = []
+        for net in sorted(reach, key=lambda n: (n not in SUPPLIES, reach[n][0])):
+            low, high = reach[net][0] - 0.3, reach[net][1] + 0.3
+            if net in columns:
+                high = max(high, columns[net] + (1.1 if net in SUPPLIES else 0.25))
+            lane = next((lane for lane in lanes if not lane[0] and net not in SUPPLIES and lane[1][-1][2] + PITCH <= low), None)
+            if lane is None:
+                lanes.append((net in SUPPLIES, []))
+                lane = lanes[-1]
+            lane[1].append((net, low, high))
+        level = top + 0.6
+        for wide, members in lanes:
+            size = 1.0 if wide else 0.3
+            for net, low, high in members:
+                drawing.box("m3", low, level, high, level + size)
+                tracks[index, net] = (level + size / 2, size)
+            level += size + 0.3
+        for net, px, py in row.pins:
+            centre, size = tracks[index, net]
+            if row.kind == "cap":
+                drawing.box("m4", px - 0.15, row.y + py, px + 0.15, centre + size / 2)
+                drawing.square("via3", px, centre, 0.095)
+            else:
+                drawing.box("m2", px - 0.145, row.y + py, px + 0.145, centre + size / 2)
+                drawing.square("via2", px, centre, 0.095)
+        y = max(level + 0.3, top + MIN_CHANNEL)
+
+    # spines
+    for net, column in columns.items():
+        levels = [tracks[index, net][0] for index in spans[net]]
+        half = 1.0 if net in SUPPLIES else 0.15
+        drawing.box("m4", column - half, min(levels) - 0.15, column + half, max(levels) + 0.15)
+        for level in levels:
+            drawing.square("via3", column, level, 0.095)
+
+    # port labels
+    for net in ports:
+        if net in columns:
+            layer, place = "m4", (columns[net], tracks[max(spans[net]), net][0])
+        elif net in spans:
+            index = next(iter(spans[net]))
+            layer, place = "m3", (min(px for n, px, _ in rows[index].pins if n == net), tracks[index, net][0])
+        else:
+            sys.exit(f"port {net} reaches no device")
+        drawing.top.shapes(drawing.layout.layer(*LABELS[layer])).insert(db.DText(net, db.DTrans(*place)))
+    return width, y
+
+
+def write_schematic():
+    """The block files and the core as they are, less the estimated wire-load capacitors."""
+    lines = [f"* {CELL} and its blocks for lvs, without the estimated wire loads"]
+    for name in FILES:
+        dropped = False
+        for raw in (ROOT / "netlist" / f"{name}.sp").read_text().splitlines():
+            word = raw.split()[0].lower() if raw.split() else ""
+            if not word.startswith("+"):
+                dropped = word[:1] == "c"
+            if not dropped:
+                lines.append(raw)
+    SCHEMATIC.parent.mkdir(parents=True, exist_ok=True)
+    SCHEMATIC.write_text("\n".join(lines) + "\n")
+
+
+def main():
+    start = time.time()
+    ports, devices = flatten(read_netlists())
+    rows = build_rows(devices)
+    drawing = Drawing()
+    for row in rows:
+        draw_row(drawing, row)
+    width, height = route(drawing, rows, ports)
+    GDS.parent.mkdir(parents=True, exist_ok=True)
+    drawing.layout.write(str(GDS))
+    write_schematic()
+    units = sum(1 for row in rows for item in row.items if item != "break")
+    fingers = sum(item.params.get("ng", 1) for row in rows for item in row.items if item != "break")
+    print(f"{CELL}: {len(devices)} devices drawn as {units} pcells ({fingers} fingers and pieces), "
+          f"{width:.1f} x {height:.1f} um, {time.time() - start:.1f} s")
+
+
+if __name__ == "__main__":
+    main()
