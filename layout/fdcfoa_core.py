@@ -26,18 +26,21 @@ GDS = ROOT / "build/gds" / f"{CELL}.gds"
 SCHEMATIC = ROOT / "build/lvs" / f"{CELL}.sp"
 SUPPLIES = ("vdd", "vss")
 
+CMFB = ["xcmx", "xcmz", "xcmo"]
+
 # rows from the top edge down: name, kind, blocks whose other devices of that kind go there
 ROWS = [
     ("edge", "cap", [""]),
     ("bias_p", "pmos", ["xbias"]),
     ("bias_n", "nmos", ["xbias"]),
     ("bias_r", "res", ["xbias"]),
-    ("cmfb_c", "cap", ["xcmx", "xcmz", "xcmo"]),
-    ("cmfb_p", "pmos", ["xcmx", "xcmz", "xcmo"]),
-    ("cmfb_n", "nmos", ["xcmx", "xcmz", "xcmo"]),
-    ("cmfb_r", "res", ["xcmx", "xcmz", "xcmo"]),
-    ("in_c", "cap", ["xfdb1"]),
+    ("cmfb_int", "cap", []),
+    ("cmfb_p", "pmos", CMFB),
+    ("cmfb_r", "res", CMFB),
+    ("cmfb_c", "cap", CMFB),
+    ("cmfb_n", "nmos", CMFB),
     ("in_p", "pmos", ["xfdb1"]),
+    ("in_c", "cap", ["xfdb1"]),
     ("in_n", "nmos", ["xfdb1"]),
     ("in_pairs_a", "nmos", []),
     ("in_pairs_b", "nmos", []),
@@ -49,8 +52,8 @@ ROWS = [
     ("out_pairs_a", "nmos", []),
     ("out_pairs_b", "nmos", []),
     ("out_n", "nmos", ["xfdb2"]),
-    ("out_p", "pmos", ["xfdb2"]),
     ("out_c", "cap", ["xfdb2"]),
+    ("out_p", "pmos", ["xfdb2"]),
 ]
 
 
@@ -79,6 +82,8 @@ def outputs(block, mirror):
 GROUPS = [
     ("edge caps", {"cap": ["edge"]}, "paired", False,
      lambda d, _: d.kind == "cap" and (d.block == "" or d.block == "xbias")),
+    ("cmfb integrators", {"cap": ["cmfb_int"]}, "paired", False,
+     lambda d, _: d.block in CMFB and d.kind == "cap" and d.local["bottom"] == "vss"),
     ("input pairs", {"nmos": ["in_pairs_a", "in_pairs_b"]}, "centroid", True, pairs("xfdb1")),
     ("input degeneration", {"res": ["in_r"]}, "interleaved", False, degeneration("xfdb1")),
     ("input loads", {"pmos": ["in_p"]}, "paired", True, loads("xfdb1")),
@@ -96,8 +101,8 @@ KINDS = {"sg13_hv_nmos": ("nmos", "d g s b"), "sg13_hv_pmos": ("pmos", "d g s b"
          "rppd": ("res", "a b body"), "cap_cmim": ("cap", "top bottom")}
 PCELLS = {"nmos": "nmosHV", "pmos": "pmosHV", "res": "rppd", "cap": "cmim"}
 
-SEGMENT = 50.0     # longest rppd piece; longer resistors are split in series
-PITCH = 0.6        # metal2 lines, metal3 tracks, metal4 spines
+SEGMENT = 35.0     # longest rppd piece; longer resistors are split in series
+PITCH = 0.8        # metal3 tracks and metal4 spines, apart to cut coupling
 TAP = {"nmos": 0.8, "pmos": 1.0}
 CLEAR = 1.2        # taps to devices
 WELL = 0.7         # nwell around its ties
@@ -227,7 +232,7 @@ def split(device, count):
         return [Unit("cap", {"w": p["w"], "l": p["l"]}, {"top": device.pins["top"], "bottom": device.pins["bottom"]},
                      owner=device)]
     pieces = max(1, -(-p["l"] // SEGMENT))
-    length = round(p["l"] / pieces, 3)
+    length = round(p["l"] / pieces, 2)
     nodes = [device.pins["a"]] + [f"{device.path}#{k}" for k in range(1, int(pieces))] + [device.pins["b"]]
     units = []
     for k in range(int(pieces)):
@@ -546,18 +551,25 @@ def route(drawing, rows, ports):
             spans.setdefault(net, set()).add(index)
     spanning = {net: (min(found), max(found)) for net, found in spans.items() if len(found) > 1}
 
-    # spine columns, shared by nets whose rows do not overlap
-    x = max(row.width for row in rows) + 2.0
-    columns, ends = {}, []
-    for net in SUPPLIES:
-        if net in spanning:
-            columns[net] = x + 1.0
-            x += 2.6
-    for net, (first, last) in sorted(((n, s) for n, s in spanning.items() if n not in SUPPLIES), key=lambda item: item[1]):
-        free = next((k for k, end in enumerate(ends) if end < first), len(ends))
-        ends[free:free + 1] = [last]
-        columns[net] = x + 0.15 + free * PITCH
-    width = x + len(ends) * PITCH
+    # spines near the middle of their pins; metal4 meets only other spines and capacitor lines
+    width = max(row.width for row in rows)
+    columns, taken = {}, []
+    order = sorted(spanning, key=lambda n: (n not in SUPPLIES, spanning[n][0] - spanning[n][1]))
+    for net in order:
+        first, last = spanning[net]
+        half = 1.0 if net in SUPPLIES else 0.15
+        xs = [px for index in range(first, last + 1) for n, px, _ in rows[index].pins if n == net]
+        blocked = [(px, 0.15 + 0.3) for index in range(first, last + 1) if rows[index].kind == "cap"
+                   for _, px, _ in rows[index].pins]
+        blocked += [(x, other + PITCH - 0.3) for x, other, low, high in taken if low <= last and high >= first]
+        wanted = sum(xs) / len(xs)
+        for step in range(100000):
+            x = round(wanted + (step + 1) // 2 * 0.1 * (1 if step % 2 else -1), 2)
+            if half + 0.5 <= x <= width + 50 and all(abs(x - bx) >= half + gap for bx, gap in blocked):
+                break
+        columns[net] = x
+        taken.append((x, half, first, last))
+        width = max(width, x + half + 0.5)
 
     # rows from the bottom up, each with its channel
     y, tracks = 0.0, {}
@@ -573,7 +585,8 @@ def route(drawing, rows, ports):
         for net in sorted(reach, key=lambda n: (n not in SUPPLIES, reach[n][0])):
             low, high = reach[net][0] - 0.3, reach[net][1] + 0.3
             if net in columns:
-                high = max(high, columns[net] + (1.1 if net in SUPPLIES else 0.25))
+                extra = 1.1 if net in SUPPLIES else 0.25
+                low, high = min(low, columns[net] - extra), max(high, columns[net] + extra)
             lane = next((lane for lane in lanes if not lane[0] and net not in SUPPLIES and lane[1][-1][2] + PITCH <= low), None)
             if lane is None:
                 lanes.append((net in SUPPLIES, []))
@@ -585,7 +598,7 @@ def route(drawing, rows, ports):
             for net, low, high in members:
                 drawing.box("m3", low, level, high, level + size)
                 tracks[index, net] = (level + size / 2, size)
-            level += size + 0.3
+            level += size + PITCH - 0.3
         for net, px, py in row.pins:
             centre, size = tracks[index, net]
             if row.kind == "cap":
