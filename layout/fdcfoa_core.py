@@ -26,34 +26,31 @@ GDS = ROOT / "build/gds" / f"{CELL}.gds"
 SCHEMATIC = ROOT / "build/lvs" / f"{CELL}.sp"
 SUPPLIES = ("vdd", "vss")
 
-CMFB = ["xcmx", "xcmz", "xcmo"]
-
 # rows from the top edge down: name, kind, blocks whose other devices of that kind go there
 ROWS = [
     ("edge", "cap", [""]),
     ("bias_p", "pmos", ["xbias"]),
     ("bias_n", "nmos", ["xbias"]),
     ("bias_r", "res", ["xbias"]),
-    ("cmfb_int", "cap", []),
-    ("cmfb_p", "pmos", CMFB),
-    ("cmfb_r", "res", CMFB),
-    ("cmfb_c", "cap", CMFB),
-    ("cmfb_n", "nmos", CMFB),
-    ("in_p", "pmos", ["xfdb1"]),
-    ("in_c", "cap", ["xfdb1"]),
-    ("in_n", "nmos", ["xfdb1"]),
+    ("mirror_int", "cap", []),
+    ("mirror_p", "pmos", ["xmirror", "xcmz"]),
+    ("mirror_c", "cap", ["xmirror", "xcmz"]),
+    ("mirror_n", "nmos", ["xmirror", "xcmz"]),
+    ("mirror_r", "res", ["xmirror", "xcmz"]),
+    ("in_int", "cap", []),
+    ("in_p", "pmos", ["xfdb1", "xcmx"]),
+    ("in_c", "cap", ["xfdb1", "xcmx"]),
+    ("in_n", "nmos", ["xfdb1", "xcmx"]),
     ("in_pairs_a", "nmos", []),
     ("in_pairs_b", "nmos", []),
-    ("in_r", "res", ["xfdb1"]),
-    ("mirror_p", "pmos", ["xmirror"]),
-    ("mirror_n", "nmos", ["xmirror"]),
-    ("mirror_r", "res", ["xmirror"]),
-    ("out_r", "res", ["xfdb2"]),
+    ("in_r", "res", ["xfdb1", "xcmx"]),
+    ("out_r", "res", ["xfdb2", "xcmo"]),
     ("out_pairs_a", "nmos", []),
     ("out_pairs_b", "nmos", []),
-    ("out_n", "nmos", ["xfdb2"]),
-    ("out_c", "cap", ["xfdb2"]),
-    ("out_p", "pmos", ["xfdb2"]),
+    ("out_n", "nmos", ["xfdb2", "xcmo"]),
+    ("out_c", "cap", ["xfdb2", "xcmo"]),
+    ("out_p", "pmos", ["xfdb2", "xcmo"]),
+    ("out_int", "cap", []),
 ]
 
 
@@ -78,12 +75,17 @@ def outputs(block, mirror):
                                    or (d.block == mirror and d.local["g"] in ("gpp", "gnp", "gpn", "gnn")))
 
 
+def integrator(block):
+    return lambda d, _: d.block == block and d.kind == "cap" and d.local["bottom"] == "vss"
+
+
 # matching groups, placed first in their rows: name, rows (by kind), arrangement, dummies, selector
 GROUPS = [
     ("edge caps", {"cap": ["edge"]}, "paired", False,
      lambda d, _: d.kind == "cap" and (d.block == "" or d.block == "xbias")),
-    ("cmfb integrators", {"cap": ["cmfb_int"]}, "paired", False,
-     lambda d, _: d.block in CMFB and d.kind == "cap" and d.local["bottom"] == "vss"),
+    ("x loop integrator", {"cap": ["in_int"]}, "paired", False, integrator("xcmx")),
+    ("z loop integrator", {"cap": ["mirror_int"]}, "paired", False, integrator("xcmz")),
+    ("o loop integrator", {"cap": ["out_int"]}, "paired", False, integrator("xcmo")),
     ("input pairs", {"nmos": ["in_pairs_a", "in_pairs_b"]}, "centroid", True, pairs("xfdb1")),
     ("input degeneration", {"res": ["in_r"]}, "interleaved", False, degeneration("xfdb1")),
     ("input loads", {"pmos": ["in_p"]}, "paired", True, loads("xfdb1")),
