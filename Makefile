@@ -32,7 +32,13 @@ $(VENV)/bin/python:
 	python3 -m venv $(VENV)
 	$(VENV)/bin/python -m pip install --quiet --no-cache-dir -r requirements.txt
 
-layout model crossings sweeps:
+# fdcfoa_core drawn from the netlists (about a second), its lvs schematic, the corestb guesses and its picture
+KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
+layout:
+	$(KLAYOUT_PYTHON) layout/fdcfoa_core.py
+	$(KLAYOUT_PYTHON) layout/plot_layout.py
+
+model crossings sweeps:
 	@echo "make $@: not built yet, see signoff/pending" >&2; exit 1
 
 clean:

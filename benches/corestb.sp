@@ -49,21 +49,12 @@ ipcmz 0 cmzd dc 0 ac 0
 vpcmo cmod cmol dc 0 ac 0
 ipcmo 0 cmod dc 0 ac 0
 
-* Guesses on the core's pins and its own nets only, from the filter's at tt, linear in vdd. Nets
-* inside its blocks are renamed once the core is extracted, and ngspice stops on a guess for a
-* node that is not there.
+* guesses on the core's nets from those of the filter (written by make layout), and on the bench's
+.include build/benches/corestb_nodeset.inc
 .nodeset v(a2p)={vdd/2} v(a2n)={vdd/2} v(y2p)={vdd/2} v(y2n)={vdd/2} v(x2p)={vdd/2} v(x2n)={vdd/2}
 + v(z2p)={vdd/2} v(z2n)={vdd/2} v(o2p)={vdd/2} v(o2n)={vdd/2}
-+ v(cmxd)={-0.9452+0.9844*vdd} v(cmxl)={-0.9452+0.9844*vdd} v(cmzd)={-1.0230+1.0087*vdd}
-+ v(cmzl)={-1.0230+1.0087*vdd} v(cmod)={-0.9451+0.9844*vdd} v(cmol)={-0.9451+0.9844*vdd}
-+ v(xcore.nbias)={0.8973+0.0069*vdd} v(xcore.pbias)={-1.0397+0.9916*vdd}
-+ v(xcore.abn)={2.0031+0.0162*vdd} v(xcore.abp)={-2.2224+0.9461*vdd}
-+ v(xcore.g1pp)={-0.9242+0.9550*vdd} v(xcore.g1pn)={-0.9242+0.9550*vdd}
-+ v(xcore.g1np)={0.9017+0.0301*vdd} v(xcore.g1nn)={0.9017+0.0301*vdd}
-+ v(xcore.g2pp)={-0.9242+0.9550*vdd} v(xcore.g2pn)={-0.9242+0.9550*vdd}
-+ v(xcore.g2np)={0.9016+0.0301*vdd} v(xcore.g2nn)={0.9016+0.0301*vdd}
-
-.include build/lvs/corestb_nodeset.inc
++ v(cmxd)={guess_cmx} v(cmxl)={guess_cmx} v(cmzd)={guess_cmz} v(cmzl)={guess_cmz}
++ v(cmod)={guess_cmo} v(cmol)={guess_cmo}
 
 .control
 set num_threads=1

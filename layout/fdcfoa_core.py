@@ -24,6 +24,7 @@ CELL = "fdcfoa_core"
 FILES = ["bias", "cmfb", "fdb_in", "fdb_out", "xzmirror", CELL]
 GDS = ROOT / "build/gds" / f"{CELL}.gds"
 SCHEMATIC = ROOT / "build/lvs" / f"{CELL}.sp"
+GUESSES = ROOT / "build/benches/corestb_nodeset.inc"
 SUPPLIES = ("vdd", "vss")
 
 # rows from the top edge down: name, kind, blocks whose other devices of that kind go there
@@ -106,6 +107,7 @@ PCELLS = {"nmos": "nmosHV", "pmos": "pmosHV", "res": "rppd", "cap": "cmim"}
 SEGMENT = 35.0     # longest rppd piece; longer resistors are split in series
 PITCH = 0.8        # metal3 tracks and metal4 spines, apart to cut coupling
 TAP = {"nmos": 0.8, "pmos": 1.0}
+GATE = 0.45        # gate line left of the active
 CLEAR = 1.2        # taps to devices
 WELL = 0.7         # nwell around its ties
 MIN_CHANNEL = 4.5  # keeps wells and buried layers of neighbouring rows apart
@@ -227,9 +229,10 @@ def split(device, count):
     p = device.params
     if device.mos:
         ng = p.get("ng", 1)
-        return [Unit(device.kind, {"w": p["w"] * (ng // count) / ng, "l": p["l"], "ng": ng // count},
+        shares = [ng // count + (k < ng % count) for k in range(min(count, ng))]
+        return [Unit(device.kind, {"w": p["w"] * share / ng, "l": p["l"], "ng": share},
                      {"g": device.pins["g"], "s": device.pins["s"], "d": device.pins["d"]}, device.body, device)
-                for _ in range(count)]
+                for share in shares]
     if device.kind == "cap":
         return [Unit("cap", {"w": p["w"], "l": p["l"]}, {"top": device.pins["top"], "bottom": device.pins["bottom"]},
                      owner=device)]
@@ -241,13 +244,6 @@ def split(device, count):
         lower, upper = (nodes[k], nodes[k + 1]) if k % 2 == 0 else (nodes[k + 1], nodes[k])
         units.append(Unit("res", {"w": p["w"], "l": length}, {"bottom": lower, "top": upper}, owner=device))
     return units
-
-
-def unit_count(device, wanted):
-    if not device.mos:
-        return None
-    ng = device.params.get("ng", 1)
-    return max(k for k in range(1, min(ng, wanted) + 1) if ng % k == 0)
 
 
 def dummy(unit):
@@ -279,8 +275,7 @@ def arrange(devices, arrangement, rows, dummies):
             done.add(d.path)
             if mate is not None and mate.path not in done and (not d.mos or d.body == mate.body):
                 done.add(mate.path)
-                count = unit_count(d, 6) or max(len(split(d, 1)), len(split(mate, 1)))
-                a, b = split(d, count or 1), split(mate, count or 1)
+                a, b = split(d, 2), split(mate, 2)
                 for k in range(max(len(a), len(b))):
                     pair = [a[k] if k < len(a) else None, b[k] if k < len(b) else None]
                     order += [u for u in (pair if k % 2 == 0 else pair[::-1]) if u is not None]
@@ -347,7 +342,7 @@ def measure(drawing, unit):
         unit.strips = [(b[0] + b[2]) / 2 for b in drawing.boxes(unit.cell, "m1") if b[1] <= y0 + 0.01 and b[3] >= y1 - 0.01]
         unit.gates = [(b[0], b[2]) for b in drawing.boxes(unit.cell, "gatpoly")]
         unit.height = y1 - y0
-        return 0.8 + (x1 - x0) + 0.4
+        return GATE + 0.35 + (x1 - x0) + 0.4
     if unit.kind == "res":
         unit.height = unit.params["l"]
         return unit.params["w"] + 1.6
@@ -358,14 +353,14 @@ def measure(drawing, unit):
 def draw_mos(drawing, unit, x, y):
     """Fingers joined below by poly, sources above on metal1, drains across on metal2; one metal2 line per net."""
     x0, y0, x1, y1 = unit.active
-    ox, oy = x + 0.8, y
+    ox, oy = x + GATE + 0.35, y
     drawing.place(unit.cell, ox - x0, oy - y0)
     height, pins = unit.height, []
     gates = [(ox + a - x0, ox + b - x0) for a, b in unit.gates]
     strips = [ox + s - x0 for s in unit.strips]
 
     # gate
-    gx = ox - 0.45
+    gx = ox - GATE
     for left, right in gates:
         drawing.box("gatpoly", left, oy - 0.42, right, oy - 0.1)
     drawing.box("gatpoly", gx - 0.15, oy - 0.72, gates[-1][1], oy - 0.42)
@@ -647,6 +642,20 @@ def write_schematic():
     SCHEMATIC.write_text("\n".join(lines) + "\n")
 
 
+def write_guesses():
+    """The filter's guesses for op-amp 2, renamed for the core alone in the corestb bench.
+
+    Only nets of the core and of its blocks are kept. The nets inside kit devices are named
+    otherwise once the core is extracted, and ngspice stops on a guess for a node that is not there.
+    """
+    pattern = re.compile(r"\.nodeset v\(xdut\.xa2\.xcore\.((?:x\w+\.)?[a-z]\w*)\)=(.*)")
+    filter_guesses = (ROOT / "benches/nodeset.inc").read_text().splitlines()
+    lines = [line for line in filter_guesses if line.startswith(".param guess_")]
+    lines += [f".nodeset v(xcore.{m[1]})={m[2]}" for m in map(pattern.fullmatch, filter_guesses) if m]
+    GUESSES.parent.mkdir(parents=True, exist_ok=True)
+    GUESSES.write_text("* op-amp 2's guesses from benches/nodeset.inc, for corestb\n" + "\n".join(lines) + "\n")
+
+
 def main():
     start = time.time()
     ports, devices = flatten(read_netlists())
@@ -658,6 +667,7 @@ def main():
     GDS.parent.mkdir(parents=True, exist_ok=True)
     drawing.layout.write(str(GDS))
     write_schematic()
+    write_guesses()
     units = sum(1 for row in rows for item in row.items if item != "break")
     fingers = sum(item.params.get("ng", 1) for row in rows for item in row.items if item != "break")
     print(f"{CELL}: {len(devices)} devices drawn as {units} pcells ({fingers} fingers and pieces), "
