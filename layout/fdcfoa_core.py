@@ -1,8 +1,7 @@
-"""Draw fdcfoa_core from its netlists with the kit's PCells, and write the joined LVS schematic.
+"""Draw fdcfoa_core from the block netlists with the kit's pcells, and write its LVS schematic.
 
-Run with a Python that has the klayout module (make layout uses $PYTHON_EXE). Every device of the
-flattened core is drawn with the schematic's own sizes, so a netlist change needs at most an update
-of the row and group tables below.
+Needs a Python with the klayout module (make layout uses $PYTHON_EXE). Every device is drawn with
+its schematic sizes, so a netlist change needs at most an edit of the ROWS and GROUPS tables.
 """
 
 import os
