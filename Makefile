@@ -4,7 +4,7 @@ VENV := build/venv
 PYTHON ?= $(VENV)/bin/python
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: sim test layout model supply crossings sweeps clean
+.PHONY: sim test layout rules plots model supply crossings sweeps clean
 
 # the filter at tt, figures printed and the response plotted
 sim: | $(VENV)/bin/python
@@ -13,10 +13,12 @@ sim: | $(VENV)/bin/python
 	$(PYTHON) scripts/response.py build/signoff/kawlpf.sim.ac/spec/ac/tt/response.raw \
 		--plot build/plots/response_tt.png
 
-# what continuous integration runs: signoff on every configuration, then pytest
-test: | $(VENV)/bin/python
+# what continuous integration runs: the drawn core, our own rule checks on it, signoff on every
+# configuration, then pytest
+test: layout | $(VENV)/bin/python
 	@mkdir -p build
 	@status=0; \
+	$(PYTHON) layout/rules.py build/gds/fdcfoa_core.gds || status=1; \
 	for config in $(CONFIGS); do \
 		$(SIGNOFF) run $$config 2>&1 | tee build/$$(basename $$config .toml).signoff.log; \
 		[ $${PIPESTATUS[0]} -eq 0 ] || status=1; \
@@ -56,7 +58,19 @@ crossings: | $(VENV)/bin/python
 		done; \
 	done
 
-layout model sweeps:
+# fdcfoa_core drawn from the netlists, with its lvs schematic and the corestb guesses
+layout: | $(VENV)/bin/python
+	$(PYTHON) layout/fdcfoa_core.py
+
+# our own measure of LU.b and the wide-metal spacing on the drawn core
+rules: layout
+	$(PYTHON) layout/rules.py build/gds/fdcfoa_core.gds
+
+# the picture of the layout in doc/plots
+plots: layout
+	$(PYTHON) layout/plot_layout.py
+
+model sweeps:
 	@echo "make $@: not built yet, see signoff/pending" >&2; exit 1
 
 clean:

@@ -165,13 +165,14 @@ def main(argv=None):
         print(f"rules: {error}", file=sys.stderr)
         return 2
     print(f"{name}: {nplus} N+ areas outside NWell, {ties} substrate ties")
-    failed = 0
+    failed = []
     for rule, places in results.items():
         print(f"{rule}: {len(places)} violations")
         for place in places[:20]:
             print(f"  at {place}")
-        failed += len(places)
-    print("rules: FAIL" if failed else "rules: PASS")
+        if places:
+            failed.append(rule)
+    print(f"rules: FAIL {', '.join(failed)}" if failed else "rules: PASS")
     return 1 if failed else 0
 
 

@@ -155,9 +155,10 @@ def test_clean_layout_passes_every_rule(tmp_path):
     assert rules.main([str(gds)]) == 0
 
 
-def test_violation_sets_exit_status(tmp_path):
+def test_violation_sets_exit_status(tmp_path, capsys):
     gds = draw(tmp_path / "v.gds", tie(0, 0) + nplus(3, 0, 30, 1))
     assert rules.main([str(gds)]) == 1
+    assert capsys.readouterr().out.splitlines()[-1] == "rules: FAIL LU.b"
 
 
 # inputs that must fail
