@@ -34,7 +34,8 @@ $(VENV)/bin/python:
 	python3 -m venv $(VENV)
 	$(VENV)/bin/python -m pip install --quiet --no-cache-dir -r requirements.txt
 
-# fixed-supply transients from the bias cell's start to 3.6 v at each corner, logs in build/supply
+# fixed-supply transients from the bias cell's start to 3.6 v at each corner, as built and with
+# the supply threshold taken out, logs in build/supply
 SUPPLIES := 1.5,1.6,1.7,1.8,1.9,2.0,2.1,2.2,2.3,2.4,2.5,2.6,2.7,2.8,2.9,3.0,3.1,3.2,3.3,3.4,3.5,3.6
 CORNERS := tt slow_hot slow_cold fast_cold
 supply: | $(VENV)/bin/python
@@ -43,6 +44,9 @@ supply: | $(VENV)/bin/python
 		$(SIGNOFF) sim benches/sweeps.toml supply --corner $$corner --at vdd=$(SUPPLIES) \
 			2>&1 | tee build/supply/$$corner.log || exit 1; \
 		cp build/signoff/sweeps.sim.supply/spec/values.csv build/supply/$$corner.csv; \
+		$(SIGNOFF) sim benches/band.toml supply_band --corner $$corner --at vdd=$(SUPPLIES) \
+			2>&1 | tee build/supply/band_$$corner.log || exit 1; \
+		cp build/signoff/band.sim.supply_band/spec/values.csv build/supply/band_$$corner.csv; \
 	done
 
 # each block's shortest benches once at the crossings outside the four corners, logs in

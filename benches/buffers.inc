@@ -3,7 +3,8 @@
 
 * input buffer: bias cell, x common-mode loop, and the z replicas with their own loop
 .subckt bufin_alone ip in op on vcm vdd vss
-xbias vdd vss nbias pbias abn abp bias
+xuvlo vdd vss enable enable_b uvlo
+xbias vdd vss nbias pbias abn abp enable enable_b bias
 xfdb1 ip in op on cmxi g1pp g1np g1pn g1nn vdd vss nbias pbias abn abp fdb_in
 xmirror g1pp g1np g1pn g1nn zp zn cmzi vdd vss nbias pbias xzmirror
 xczp zp vss cap_cmim w=44.6u l=44.6u
@@ -14,7 +15,8 @@ xcmz zp zn vcm cmzi vdd vss nbias pbias cmfb
 
 * output buffer: bias cell and o common-mode loop
 .subckt bufout_alone ip in op on vcm vdd vss
-xbias vdd vss nbias pbias abn abp bias
+xuvlo vdd vss enable enable_b uvlo
+xbias vdd vss nbias pbias abn abp enable enable_b bias
 xfdb2 ip in op on cmoi g2pp g2np g2pn g2nn vdd vss nbias pbias abn abp fdb_out
 xcmo op on vcm cmoi vdd vss nbias pbias cmfb
 .ends bufout_alone

@@ -1,4 +1,4 @@
-.subckt bias vdd vss nbias pbias abn abp
+.subckt bias vdd vss nbias pbias abn abp en enb
 
 * constant-gm core
 xndiode nbias nbias vss vss sg13_hv_nmos w=4u l=2u $ one unit sink, so nbias is exactly the unit gate
@@ -16,7 +16,13 @@ xpbias_cap vdd pbias cap_cmim w=36u l=36u $ 2 pf to vdd, pbias rides on supply s
 xpullup_upper pullup_mid nbias vdd vdd sg13_hv_pmos w=0.5u l=50u $ long pair keeps the pull-up weak
 xpullup_lower startup_gate nbias pullup_mid vdd sg13_hv_pmos w=0.5u l=50u $ long pair keeps the pull-up weak
 xdetect startup_gate nbias vss vss sg13_hv_nmos w=4u l=2u $ one unit, wins over the pull-up near nbias 0.6 V
-xinject pbias startup_gate vss vss sg13_hv_nmos w=1u l=1u $ pulls pbias down while the core is off
+xinject pbias startup_gate inject_enable vss sg13_hv_nmos w=1u l=1u $ pulls pbias down while the core is off
+xinject_enable inject_enable en vss vss sg13_hv_nmos w=2u l=0.5u $ start-up only above the supply threshold
+
+* supply threshold
+* Below the threshold of the uvlo cell both core gates are held at zero current.
+xhold_n nbias enb vss vss sg13_hv_nmos w=1u l=0.5u $ holds nbias at vss
+xhold_p pbias en vdd vdd sg13_hv_pmos w=1u l=0.5u $ holds pbias at vdd
 
 * class-ab replica, nmos side
 xnstack_feed abn pbias vdd vdd sg13_hv_pmos w=16u l=2u ng=2 $ two units, 20 uA

@@ -1,5 +1,6 @@
 .subckt fdcfoa_core yp yn xp xn zp zn op on vcm vdd vss cmxo cmxi cmzo cmzi cmoo cmoi
-xbias vdd vss nbias pbias abn abp bias
+xuvlo vdd vss enable enable_b uvlo
+xbias vdd vss nbias pbias abn abp enable enable_b bias
 
 * input buffer, y to x
 xfdb1 yp yn xp xn cmxi g1pp g1np g1pn g1nn vdd vss nbias pbias abn abp fdb_in

@@ -15,7 +15,7 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
 SUPPLIES = (2.7, 3.6)
-NETLISTS = ("bias", "fdb_in", "fdb_out", "xzmirror", "cmfb", "fdcfoa_core", "fdcfoa", "kawlpf")
+NETLISTS = ("uvlo", "bias", "fdb_in", "fdb_out", "xzmirror", "cmfb", "fdcfoa_core", "fdcfoa", "kawlpf")
 FILTER_NETS = [f"xdut.{kind}{section}{side}" for kind in "yaxzo" for section in "12" for side in "pn"]
 
 def solve(vdd, folder):
@@ -23,7 +23,8 @@ def solve(vdd, folder):
     models = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.tech/ngspice"
     head = [f".lib {models}/models/cornerMOShv.lib mos_tt",
             f".lib {models}/models/cornerRES.lib res_typ",
-            f".lib {models}/models/cornerCAP.lib cap_typ"]
+            f".lib {models}/models/cornerCAP.lib cap_typ",
+            f".lib {models}/models/cornerHBT.lib hbt_typ"]
     head += [f".include {ROOT}/netlist/{name}.sp" for name in NETLISTS]
     head += [f".param vdd={vdd}", ".temp 27", ".option method=gear reltol=1e-4",
              f".include {ROOT}/benches/board.inc"]
@@ -155,11 +156,11 @@ class Fixture:
 
 
 FIXTURES = (
-    Fixture("xbufin", "xdut.xa1.xcore.", ("xbias", "xfdb1", "xmirror", "xczp", "xczn", "xcmx", "xcmz"),
-            ("nbias", "pbias", "abn", "abp", "g1pp", "g1np", "g1pn", "g1nn"),
+    Fixture("xbufin", "xdut.xa1.xcore.", ("xuvlo", "xbias", "xfdb1", "xmirror", "xczp", "xczn", "xcmx", "xcmz"),
+            ("nbias", "pbias", "abn", "abp", "enable", "enable_b", "g1pp", "g1np", "g1pn", "g1nn"),
             {"xdut.z1p": "zp", "xdut.z1n": "zn", "xdut.xa1.cmx": "cmxi", "xdut.xa1.cmz": "cmzi"}),
-    Fixture("xbufout", "xdut.xa2.xcore.", ("xbias", "xfdb2", "xcmo"),
-            ("nbias", "pbias", "abn", "abp", "g2pp", "g2np", "g2pn", "g2nn"),
+    Fixture("xbufout", "xdut.xa2.xcore.", ("xuvlo", "xbias", "xfdb2", "xcmo"),
+            ("nbias", "pbias", "abn", "abp", "enable", "enable_b", "g2pp", "g2np", "g2pn", "g2nn"),
             {"xdut.xa2.cmo": "cmoi"}),
 )
 
