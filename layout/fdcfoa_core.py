@@ -20,7 +20,7 @@ sys.modules.setdefault("pya", db)
 import sg13g2_pycell_lib  # noqa: E402,F401
 
 CELL = "fdcfoa_core"
-FILES = ["bias", "cmfb", "fdb_in", "fdb_out", "xzmirror", CELL]
+FILES = ["bias", "cmfb", "fdb_in", "fdb_out", "xzmirror", "uvlo", CELL]
 GDS = ROOT / "build/gds" / f"{CELL}.gds"
 SCHEMATIC = ROOT / "build/lvs" / f"{CELL}.sp"
 GUESSES = ROOT / "build/benches/corestb_nodeset.inc"
@@ -29,9 +29,11 @@ SUPPLIES = ("vdd", "vss")
 # rows from the top edge down: name, kind, blocks whose other devices of that kind go there
 ROWS = [
     ("edge", "cap", [""]),
-    ("bias_p", "pmos", ["xbias"]),
-    ("bias_n", "nmos", ["xbias"]),
+    ("bias_p", "pmos", ["xbias", "xuvlo"]),
+    ("bias_n", "nmos", ["xbias", "xuvlo"]),
     ("bias_r", "res", ["xbias"]),
+    ("threshold_r", "res", ["xuvlo"]),
+    ("threshold_q", "hbt", ["xuvlo"]),
     ("mirror_int", "cap", []),
     ("mirror_p", "pmos", ["xmirror", "xcmz"]),
     ("mirror_c", "cap", ["xmirror", "xcmz"]),
@@ -75,6 +77,11 @@ def outputs(block, mirror):
                                    or (d.block == mirror and d.local["g"] in ("gpp", "gnp", "gpn", "gnn")))
 
 
+def comparator(block):
+    return lambda d, devices: d.block == block and d.mos and any(
+        o is not d and o.block == block and o.kind == d.kind and o.local["g"] == d.local["g"] for o in devices)
+
+
 def integrator(block):
     return lambda d, _: d.block == block and d.kind == "cap" and d.local["bottom"] == "vss"
 
@@ -93,6 +100,9 @@ GROUPS = [
     ("output pairs", {"nmos": ["out_pairs_a", "out_pairs_b"]}, "centroid", True, pairs("xfdb2")),
     ("output degeneration", {"res": ["out_r"]}, "interleaved", False, degeneration("xfdb2")),
     ("output loads", {"pmos": ["out_p"]}, "paired", True, loads("xfdb2")),
+    ("threshold pair", {"hbt": ["threshold_q"]}, "interleaved", False, lambda d, _: d.kind == "hbt"),
+    ("threshold resistors", {"res": ["threshold_r"]}, "interleaved", False, lambda d, _: d.block == "xuvlo" and d.kind == "res"),
+    ("threshold comparator", {"nmos": ["bias_n"], "pmos": ["bias_p"]}, "by gate", False, comparator("xuvlo")),
 ]
 
 LAYERS = {"activ": (1, 0), "gatpoly": (5, 0), "cont": (6, 0), "m1": (8, 0), "via1": (19, 0), "m2": (10, 0),
@@ -100,8 +110,9 @@ LAYERS = {"activ": (1, 0), "gatpoly": (5, 0), "cont": (6, 0), "m1": (8, 0), "via
           "topvia1": (125, 0), "tm1": (126, 0), "nwell": (31, 0), "psd": (14, 0), "tgo": (44, 0)}
 LABELS = {"m3": (30, 25), "m4": (50, 25)}
 KINDS = {"sg13_hv_nmos": ("nmos", "d g s b"), "sg13_hv_pmos": ("pmos", "d g s b"),
-         "rppd": ("res", "a b body"), "cap_cmim": ("cap", "top bottom")}
-PCELLS = {"nmos": "nmosHV", "pmos": "pmosHV", "res": "rppd", "cap": "cmim"}
+         "rppd": ("res", "a b body"), "cap_cmim": ("cap", "top bottom"),
+         "npn13G2": ("hbt", "collector base emitter substrate")}
+PCELLS = {"nmos": "nmosHV", "pmos": "pmosHV", "res": "rppd", "cap": "cmim", "hbt": "npn13G2"}
 
 SEGMENT = 35.0     # longest rppd piece; longer resistors are split in series
 PITCH = 0.8        # metal3 tracks and metal4 spines, apart to cut coupling
@@ -199,7 +210,7 @@ def flatten(subckts):
                     sys.exit(f"{prefix}{name}: m= is not drawn")
                 devices.append(Device(prefix + name, block, kind, dict(zip(order.split(), mapped)),
                                       dict(zip(order.split(), nodes)),
-                                      {k: value(v) if k != "ng" else int(v) for k, v in params.items()}))
+                                      {k: int(v) if k in ("ng", "nx") else value(v) for k, v in params.items()}))
             else:
                 sys.exit(f"{prefix}{name}: {model} is not a kit device")
 
@@ -232,6 +243,9 @@ def split(device, count):
         return [Unit(device.kind, {"w": p["w"] * share / ng, "l": p["l"], "ng": share},
                      {"g": device.pins["g"], "s": device.pins["s"], "d": device.pins["d"]}, device.body, device)
                 for share in shares]
+    if device.kind == "hbt":
+        return [Unit("hbt", {"Nx": p.get("nx", 1)}, {t: device.pins[t] for t in ("collector", "base", "emitter")},
+                     owner=device)]
     if device.kind == "cap":
         return [Unit("cap", {"w": p["w"], "l": p["l"]}, {"top": device.pins["top"], "bottom": device.pins["bottom"]},
                      owner=device)]
@@ -314,7 +328,8 @@ class Drawing:
         self.square({"m1": "m2", "m2": "m3", "m3": "m4", "m4": "m5"}[lower], x, y, 0.15)
 
     def pcell(self, kind, params):
-        text = {k: (str(v) if k == "ng" else f"{v:.4f}".rstrip("0").rstrip(".") + "u") for k, v in params.items()}
+        text = {k: (v if k == "Nx" else str(v) if k == "ng" else f"{v:.4f}".rstrip("0").rstrip(".") + "u")
+                for k, v in params.items()}
         key = (kind, tuple(sorted(text.items())))
         if key not in self.cells:
             cell = self.layout.create_cell(PCELLS.get(kind, kind), "SG13_dev", text)
@@ -342,6 +357,10 @@ def measure(drawing, unit):
         unit.gates = [(b[0], b[2]) for b in drawing.boxes(unit.cell, "gatpoly")]
         unit.height = y1 - y0
         return GATE + 0.35 + (x1 - x0) + 0.4
+    if unit.kind == "hbt":
+        box = unit.cell.dbbox()
+        unit.box, unit.height = (box.left, box.bottom), box.height()
+        return box.width() + 1.0
     if unit.kind == "res":
         unit.height = unit.params["l"]
         return unit.params["w"] + 1.6
@@ -382,6 +401,24 @@ def draw_mos(drawing, unit, x, y):
     drawing.box("m2", drains[0] - 0.15, middle - 0.15, drains[-1] + 0.15, middle + 0.15)
     pins.append((unit.nets["d"], drains[0], middle - 0.15))
     return pins
+
+
+def draw_hbt(drawing, unit, x, y):
+    """Base out to the left on metal1, collector up by a metal1 tab at its right end, emitter straight up on metal2."""
+    ox, oy = x - unit.box[0], y - unit.box[1]
+    drawing.place(unit.cell, ox, oy)
+    strips = drawing.boxes(unit.cell, "m1")
+    base, collector = min(strips, key=lambda b: b[1]), max(strips, key=lambda b: b[3])
+    emitter = drawing.boxes(unit.cell, "m2")[0]
+
+    bx, by = ox + base[0] - 0.9, oy + (base[1] + base[3]) / 2
+    drawing.box("m1", bx - 0.15, oy + base[1], ox + base[0] + 0.1, oy + base[3])
+    drawing.via("m1", bx, by)
+    cx, cy = ox + collector[2] - 0.15, oy + collector[3] + 0.6
+    drawing.box("m1", cx - 0.15, oy + collector[1], cx + 0.15, cy)
+    drawing.via("m1", cx, cy)
+    return [(unit.nets["base"], bx, by - 0.15), (unit.nets["collector"], cx, cy - 0.15),
+            (unit.nets["emitter"], ox + emitter[0] + 0.3, oy + emitter[1])]
 
 
 def draw_res(drawing, unit, x, y, joins):
@@ -526,6 +563,26 @@ def draw_row(drawing, row):
             item.x, previous = x, item
             x += item.width
         row.width = x
+
+    elif row.kind == "hbt":
+        # own tie ring, apart from the ptap rows of the mos groups
+        row.height = 2 * (TAP["nmos"] + CLEAR) + tallest
+        columns, x = [1.0], 2.8
+        for unit in units:
+            pins += draw_hbt(drawing, unit, x, TAP["nmos"] + CLEAR)
+            x += unit.width
+        columns.append(x + 1.0)
+        x += 2.8
+        row.width = x
+        edge = drawing.pcell("ptap1", {"w": x - 2.0, "l": TAP["nmos"]})
+        side = drawing.pcell("ptap1", {"w": 0.8, "l": row.height - 2 * TAP["nmos"] - 1.0})
+        for y in (0.0, row.height - TAP["nmos"]):
+            drawing.place(edge, 1.0, y)
+        for column in columns:
+            drawing.place(side, column, TAP["nmos"] + 0.5)
+            drawing.box("m1", column + 0.25, 0.4, column + 0.55, row.height - 0.4)
+        drawing.via("m1", columns[0] + 0.4, row.height - 0.4)
+        pins.append(("vss", columns[0] + 0.4, row.height - 0.55))
 
     else:
         row.height = tallest + 1.2 + 3.1 + 0.5
