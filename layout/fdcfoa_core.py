@@ -4,6 +4,7 @@ Needs a Python with the klayout module (make layout uses $PYTHON_EXE). Every dev
 its schematic sizes, so a netlist change needs at most an edit of the ROWS and GROUPS tables.
 """
 
+import math
 import os
 import re
 import sys
@@ -101,7 +102,8 @@ GROUPS = [
     ("output degeneration", {"res": ["out_r"]}, "interleaved", False, degeneration("xfdb2")),
     ("output loads", {"pmos": ["out_p"]}, "paired", True, loads("xfdb2")),
     ("threshold pair", {"hbt": ["threshold_q"]}, "interleaved", False, lambda d, _: d.kind == "hbt"),
-    ("threshold resistors", {"res": ["threshold_r"]}, "interleaved", False, lambda d, _: d.block == "xuvlo" and d.kind == "res"),
+    ("threshold resistors", {"res": ["threshold_r"]}, "interleaved", False,
+     lambda d, _: d.block == "xuvlo" and d.kind == "res"),
     ("threshold comparator", {"nmos": ["bias_n"], "pmos": ["bias_p"]}, "by gate", False, comparator("xuvlo")),
 ]
 
@@ -114,7 +116,15 @@ KINDS = {"sg13_hv_nmos": ("nmos", "d g s b"), "sg13_hv_pmos": ("pmos", "d g s b"
          "npn13G2": ("hbt", "collector base emitter substrate")}
 PCELLS = {"nmos": "nmosHV", "pmos": "pmosHV", "res": "rppd", "cap": "cmim", "hbt": "npn13G2"}
 
-SEGMENT = 35.0     # longest rppd piece; longer resistors are split in series
+STRIPE = 50.0      # longest rppd stripe; longer resistors are folded, or cut in series
+SHARE = 100.0      # length of an rppd unit in an interleaved group
+WIDEST = 10.0      # widest mos finger drawn
+STRIPE_SPACE = 0.18
+# The rppd model counts each bend as 2/1.85 (w + 0.006 um) + ps of length, while LVS reads the
+# centre line (2 w + ps a bend). Folds are drawn to simulate exactly the schematic's resistance, and
+# only while the longer centre line stays within LVS_SHARE of it.
+BEND_MODEL = 2 / 1.85
+LVS_SHARE = 0.008
 PITCH = 0.8        # metal3 tracks and metal4 spines, apart to cut coupling
 TAP = {"nmos": 0.8, "pmos": 1.0}
 GATE = 0.45        # gate line left of the active
@@ -148,6 +158,7 @@ class Unit:
     nets: dict
     body: str = "vss"
     owner: object = None
+    flip: bool = False
     x: float = 0.0
     cell: object = None
 
@@ -234,13 +245,32 @@ def partner(device, devices):
 
 # units: the pieces that are drawn, one pcell each
 
+def fingers(device, count):
+    """Fingers drawn: one for each unit that matching needs, more only to keep each under WIDEST, never more than ng."""
+    ng = device.params.get("ng", 1)
+    units = min(count, ng)
+    wanted = units * -(-math.ceil(device.params["w"] / WIDEST - 1e-9) // units)
+    return units, max(units, min(ng, wanted))
+
+
+def folding(length, width, count):
+    """(pieces, stripes per piece) of each of count equal units of an rppd: the fewest pieces whose bends LVS allows."""
+    excess = 2 * width - BEND_MODEL * (width + 0.006)
+    each = length / count
+    for pieces in range(1, math.ceil(each / STRIPE) + 1):
+        stripes = math.ceil(each / pieces / STRIPE)
+        if count * pieces * (stripes - 1) * excess <= LVS_SHARE * length:
+            return pieces, stripes
+    return math.ceil(each / STRIPE), 1
+
+
 def split(device, count):
-    """count units of a device: fingers shared out, or an rppd cut in series."""
+    """count units of a device: fingers shared out, or an rppd cut in series, each piece folded where it may be."""
     p = device.params
     if device.mos:
-        ng = p.get("ng", 1)
-        shares = [ng // count + (k < ng % count) for k in range(min(count, ng))]
-        return [Unit(device.kind, {"w": p["w"] * share / ng, "l": p["l"], "ng": share},
+        units, drawn = fingers(device, count)
+        shares = [drawn // units + (k < drawn % units) for k in range(units)]
+        return [Unit(device.kind, {"w": p["w"] * share / drawn, "l": p["l"], "ng": share},
                      {"g": device.pins["g"], "s": device.pins["s"], "d": device.pins["d"]}, device.body, device)
                 for share in shares]
     if device.kind == "hbt":
@@ -249,14 +279,15 @@ def split(device, count):
     if device.kind == "cap":
         return [Unit("cap", {"w": p["w"], "l": p["l"]}, {"top": device.pins["top"], "bottom": device.pins["bottom"]},
                      owner=device)]
-    pieces = max(1, -(-p["l"] // SEGMENT))
-    length = round(p["l"] / pieces, 2)
-    nodes = [device.pins["a"]] + [f"{device.path}#{k}" for k in range(1, int(pieces))] + [device.pins["b"]]
-    units = []
-    for k in range(int(pieces)):
-        lower, upper = (nodes[k], nodes[k + 1]) if k % 2 == 0 else (nodes[k + 1], nodes[k])
-        units.append(Unit("res", {"w": p["w"], "l": length}, {"bottom": lower, "top": upper}, owner=device))
-    return units
+    per_unit, stripes = folding(p["l"], p["w"], count)
+    pieces = count * per_unit
+    stripe = (p["l"] / pieces - (stripes - 1) * (BEND_MODEL * (p["w"] + 0.006) + STRIPE_SPACE)) / stripes
+    params = {"w": p["w"], "l": round(stripe / 0.005) * 0.005, "b": stripes - 1}
+    nodes = [device.pins["a"]] + [f"{device.path}#{k}" for k in range(1, pieces)] + [device.pins["b"]]
+
+    # an odd number of stripes ends at the top, so every second piece is drawn upside down to meet its neighbour
+    return [Unit("res", params, {"first": nodes[k], "last": nodes[k + 1]}, owner=device,
+                 flip=stripes % 2 == 1 and k % 2 == 1) for k in range(pieces)]
 
 
 def dummy(unit):
@@ -293,7 +324,8 @@ def arrange(devices, arrangement, rows, dummies):
                     pair = [a[k] if k < len(a) else None, b[k] if k < len(b) else None]
                     order += [u for u in (pair if k % 2 == 0 else pair[::-1]) if u is not None]
             else:
-                order += split(d, 1)
+                shared = arrangement == "interleaved" and d.kind == "res"
+                order += split(d, max(1, round(d.params["l"] / SHARE)) if shared else 1)
         if arrangement == "by gate":
             order.sort(key=lambda u: u.nets["g"])
         if arrangement == "interleaved":
@@ -328,7 +360,7 @@ class Drawing:
         self.square({"m1": "m2", "m2": "m3", "m3": "m4", "m4": "m5"}[lower], x, y, 0.15)
 
     def pcell(self, kind, params):
-        text = {k: (v if k == "Nx" else str(v) if k == "ng" else f"{v:.4f}".rstrip("0").rstrip(".") + "u")
+        text = {k: (v if k == "Nx" else str(v) if k in ("ng", "b") else f"{v:.4f}".rstrip("0").rstrip(".") + "u")
                 for k, v in params.items()}
         key = (kind, tuple(sorted(text.items())))
         if key not in self.cells:
@@ -338,8 +370,9 @@ class Drawing:
             self.cells[key] = cell
         return self.cells[key]
 
-    def place(self, cell, x, y):
-        self.target.insert(db.DCellInstArray(cell.cell_index(), db.DTrans(x, y)))
+    def place(self, cell, x, y, flip=False):
+        turn = db.DTrans.M0 if flip else db.DTrans.R0
+        self.target.insert(db.DCellInstArray(cell.cell_index(), db.DTrans(turn, x, y)))
 
     def boxes(self, cell, layer):
         region = db.Region(cell.begin_shapes_rec(self.layout.layer(*LAYERS[layer]))).merged()
@@ -362,8 +395,14 @@ def measure(drawing, unit):
         unit.box, unit.height = (box.left, box.bottom), box.height()
         return box.width() + 1.0
     if unit.kind == "res":
-        unit.height = unit.params["l"]
-        return unit.params["w"] + 1.6
+        unit.height = length = unit.params["l"]
+        unit.span = unit.params["w"] + unit.params["b"] * (unit.params["w"] + STRIPE_SPACE)
+        contacts = sorted(((b[0] + b[2]) / 2, (b[1] + b[3]) / 2) for b in drawing.boxes(unit.cell, "m1"))
+        unit.ends = {}
+        for end, (cx, cy) in zip(("first", "last"), contacts):
+            cy = length - cy if unit.flip else cy
+            unit.ends[end] = (cx, cy, "top" if cy > length / 2 else "bottom")
+        return unit.span + 1.7
     unit.height = unit.params["l"]
     return max(unit.params["w"], 4.0) + 1.2 + 3.0
 
@@ -422,17 +461,20 @@ def draw_hbt(drawing, unit, x, y):
 
 
 def draw_res(drawing, unit, x, y, joins):
-    w, length = unit.params["w"], unit.params["l"]
-    ox, oy = x + 0.5, y
-    drawing.place(unit.cell, ox, oy)
-    centre, side, pins = ox + w / 2, ox + w + 0.65, []
-    if "top" not in joins:
-        drawing.via("m1", centre, oy + length + 0.28)
-        pins.append((unit.nets["top"], centre, oy + length + 0.13))
-    if "bottom" not in joins:
-        drawing.via("m1", centre, oy - 0.28)
-        drawing.box("m2", centre - 0.15, oy - 0.43, side + 0.145, oy - 0.13)
-        pins.append((unit.nets["bottom"], side, oy - 0.43))
+    """Ends not joined to a neighbour go up on metal2, from the top directly and from the bottom by a lane beside it."""
+    ox, pins = x + 0.85, []
+    drawing.place(unit.cell, ox, y + unit.height if unit.flip else y, unit.flip)
+    for end, (cx, cy, side) in unit.ends.items():
+        if end in joins:
+            continue
+        px, py = ox + cx, y + cy
+        drawing.via("m1", px, py)
+        if side == "top":
+            pins.append((unit.nets[end], px, py - 0.15))
+        else:
+            lane = x + 0.35 if cx < unit.span / 2 else ox + unit.span + 0.5
+            drawing.box("m2", min(px, lane) - 0.145, py - 0.15, max(px, lane) + 0.145, py + 0.15)
+            pins.append((unit.nets[end], lane, py - 0.15))
     return pins
 
 
@@ -537,15 +579,16 @@ def draw_row(drawing, row):
         drawing.box("tgo", -0.4, -0.4, row.width + 0.4, row.height + 0.4)
 
     elif row.kind == "res":
+        # neighbouring pieces of one resistor in series, joined on metal1 where their ends meet
         row.height = 2 * (1.0 + 0.43) + tallest
         base, x, previous = 1.43, 0.0, None
         joins = {id(u): set() for u in units}
         for item in row.items:
-            if item != "break" and previous is not None and previous.owner is item.owner:
-                for end in ("top", "bottom"):
-                    if previous.nets[end] == item.nets[end]:
-                        joins[id(previous)].add(end)
-                        joins[id(item)].add(end)
+            if (item != "break" and previous is not None and previous.owner is item.owner
+                    and previous.nets["last"] == item.nets["first"]
+                    and previous.ends["last"][2] == item.ends["first"][2]):
+                joins[id(previous)].add("last")
+                joins[id(item)].add("first")
             previous = item if item != "break" else None
         previous = None
         for item in row.items:
@@ -554,12 +597,10 @@ def draw_row(drawing, row):
                 previous = None
                 continue
             pins += draw_res(drawing, item, x, base, joins[id(item)])
-            if previous is not None and joins[id(previous)] & joins[id(item)]:
-                length = item.params["l"]
-                for end in joins[id(previous)] & joins[id(item)]:
-                    y = base + length + 0.13 if end == "top" else base - 0.43
-                    if previous.nets[end] == item.nets[end]:
-                        drawing.box("m1", previous.x + 0.52, y, x + 0.5 + item.params["w"] - 0.02, y + 0.3)
+            if previous is not None and "first" in joins[id(item)]:
+                (left, low, _), (right, high, _) = previous.ends["last"], item.ends["first"]
+                drawing.box("m1", previous.x + 0.85 + left - 0.23, base + min(low, high) - 0.15,
+                            x + 0.85 + right + 0.23, base + max(low, high) + 0.15)
             item.x, previous = x, item
             x += item.width
         row.width = x
