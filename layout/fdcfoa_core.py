@@ -4,6 +4,7 @@ Needs a Python with the klayout module (make layout uses $PYTHON_EXE). Every dev
 its schematic sizes, so a netlist change needs at most an edit of the ROWS and GROUPS tables.
 """
 
+import math
 import os
 import re
 import sys
@@ -20,7 +21,7 @@ sys.modules.setdefault("pya", db)
 import sg13g2_pycell_lib  # noqa: E402,F401
 
 CELL = "fdcfoa_core"
-FILES = ["bias", "cmfb", "fdb_in", "fdb_out", "xzmirror", CELL]
+FILES = ["bias", "cmfb", "fdb_in", "fdb_out", "xzmirror", "uvlo", CELL]
 GDS = ROOT / "build/gds" / f"{CELL}.gds"
 SCHEMATIC = ROOT / "build/lvs" / f"{CELL}.sp"
 GUESSES = ROOT / "build/benches/corestb_nodeset.inc"
@@ -29,9 +30,11 @@ SUPPLIES = ("vdd", "vss")
 # rows from the top edge down: name, kind, blocks whose other devices of that kind go there
 ROWS = [
     ("edge", "cap", [""]),
-    ("bias_p", "pmos", ["xbias"]),
-    ("bias_n", "nmos", ["xbias"]),
+    ("bias_p", "pmos", ["xbias", "xuvlo"]),
+    ("bias_n", "nmos", ["xbias", "xuvlo"]),
     ("bias_r", "res", ["xbias"]),
+    ("threshold_r", "res", ["xuvlo"]),
+    ("threshold_q", "hbt", ["xuvlo"]),
     ("mirror_int", "cap", []),
     ("mirror_p", "pmos", ["xmirror", "xcmz"]),
     ("mirror_c", "cap", ["xmirror", "xcmz"]),
@@ -75,6 +78,11 @@ def outputs(block, mirror):
                                    or (d.block == mirror and d.local["g"] in ("gpp", "gnp", "gpn", "gnn")))
 
 
+def comparator(block):
+    return lambda d, devices: d.block == block and d.mos and any(
+        o is not d and o.block == block and o.kind == d.kind and o.local["g"] == d.local["g"] for o in devices)
+
+
 def integrator(block):
     return lambda d, _: d.block == block and d.kind == "cap" and d.local["bottom"] == "vss"
 
@@ -93,6 +101,10 @@ GROUPS = [
     ("output pairs", {"nmos": ["out_pairs_a", "out_pairs_b"]}, "centroid", True, pairs("xfdb2")),
     ("output degeneration", {"res": ["out_r"]}, "interleaved", False, degeneration("xfdb2")),
     ("output loads", {"pmos": ["out_p"]}, "paired", True, loads("xfdb2")),
+    ("threshold pair", {"hbt": ["threshold_q"]}, "interleaved", False, lambda d, _: d.kind == "hbt"),
+    ("threshold resistors", {"res": ["threshold_r"]}, "interleaved", False,
+     lambda d, _: d.block == "xuvlo" and d.kind == "res"),
+    ("threshold comparator", {"nmos": ["bias_n"], "pmos": ["bias_p"]}, "by gate", False, comparator("xuvlo")),
 ]
 
 LAYERS = {"activ": (1, 0), "gatpoly": (5, 0), "cont": (6, 0), "m1": (8, 0), "via1": (19, 0), "m2": (10, 0),
@@ -100,10 +112,19 @@ LAYERS = {"activ": (1, 0), "gatpoly": (5, 0), "cont": (6, 0), "m1": (8, 0), "via
           "topvia1": (125, 0), "tm1": (126, 0), "nwell": (31, 0), "psd": (14, 0), "tgo": (44, 0)}
 LABELS = {"m3": (30, 25), "m4": (50, 25)}
 KINDS = {"sg13_hv_nmos": ("nmos", "d g s b"), "sg13_hv_pmos": ("pmos", "d g s b"),
-         "rppd": ("res", "a b body"), "cap_cmim": ("cap", "top bottom")}
-PCELLS = {"nmos": "nmosHV", "pmos": "pmosHV", "res": "rppd", "cap": "cmim"}
+         "rppd": ("res", "a b body"), "cap_cmim": ("cap", "top bottom"),
+         "npn13G2": ("hbt", "collector base emitter substrate")}
+PCELLS = {"nmos": "nmosHV", "pmos": "pmosHV", "res": "rppd", "cap": "cmim", "hbt": "npn13G2"}
 
-SEGMENT = 35.0     # longest rppd piece; longer resistors are split in series
+STRIPE = 50.0      # longest rppd stripe; longer resistors are folded, or cut in series
+SHARE = 100.0      # length of an rppd unit in an interleaved group
+WIDEST = 10.0      # widest mos finger drawn
+STRIPE_SPACE = 0.18
+# The rppd model counts each bend as 2/1.85 (w + 0.006 um) + ps of length, while LVS reads the
+# centre line (2 w + ps a bend). Folds are drawn to simulate exactly the schematic's resistance, and
+# only while the longer centre line stays within LVS_SHARE of it.
+BEND_MODEL = 2 / 1.85
+LVS_SHARE = 0.008
 PITCH = 0.8        # metal3 tracks and metal4 spines, apart to cut coupling
 TAP = {"nmos": 0.8, "pmos": 1.0}
 GATE = 0.45        # gate line left of the active
@@ -137,6 +158,7 @@ class Unit:
     nets: dict
     body: str = "vss"
     owner: object = None
+    flip: bool = False
     x: float = 0.0
     cell: object = None
 
@@ -199,7 +221,7 @@ def flatten(subckts):
                     sys.exit(f"{prefix}{name}: m= is not drawn")
                 devices.append(Device(prefix + name, block, kind, dict(zip(order.split(), mapped)),
                                       dict(zip(order.split(), nodes)),
-                                      {k: value(v) if k != "ng" else int(v) for k, v in params.items()}))
+                                      {k: int(v) if k in ("ng", "nx") else value(v) for k, v in params.items()}))
             else:
                 sys.exit(f"{prefix}{name}: {model} is not a kit device")
 
@@ -223,26 +245,49 @@ def partner(device, devices):
 
 # units: the pieces that are drawn, one pcell each
 
+def fingers(device, count):
+    """Fingers drawn: one for each unit that matching needs, more only to keep each under WIDEST, never more than ng."""
+    ng = device.params.get("ng", 1)
+    units = min(count, ng)
+    wanted = units * -(-math.ceil(device.params["w"] / WIDEST - 1e-9) // units)
+    return units, max(units, min(ng, wanted))
+
+
+def folding(length, width, count):
+    """(pieces, stripes per piece) of each of count equal units of an rppd: the fewest pieces whose bends LVS allows."""
+    excess = 2 * width - BEND_MODEL * (width + 0.006)
+    each = length / count
+    for pieces in range(1, math.ceil(each / STRIPE) + 1):
+        stripes = math.ceil(each / pieces / STRIPE)
+        if count * pieces * (stripes - 1) * excess <= LVS_SHARE * length:
+            return pieces, stripes
+    return math.ceil(each / STRIPE), 1
+
+
 def split(device, count):
-    """count units of a device: fingers shared out, or an rppd cut in series."""
+    """count units of a device: fingers shared out, or an rppd cut in series, each piece folded where it may be."""
     p = device.params
     if device.mos:
-        ng = p.get("ng", 1)
-        shares = [ng // count + (k < ng % count) for k in range(min(count, ng))]
-        return [Unit(device.kind, {"w": p["w"] * share / ng, "l": p["l"], "ng": share},
+        units, drawn = fingers(device, count)
+        shares = [drawn // units + (k < drawn % units) for k in range(units)]
+        return [Unit(device.kind, {"w": p["w"] * share / drawn, "l": p["l"], "ng": share},
                      {"g": device.pins["g"], "s": device.pins["s"], "d": device.pins["d"]}, device.body, device)
                 for share in shares]
+    if device.kind == "hbt":
+        return [Unit("hbt", {"Nx": p.get("nx", 1)}, {t: device.pins[t] for t in ("collector", "base", "emitter")},
+                     owner=device)]
     if device.kind == "cap":
         return [Unit("cap", {"w": p["w"], "l": p["l"]}, {"top": device.pins["top"], "bottom": device.pins["bottom"]},
                      owner=device)]
-    pieces = max(1, -(-p["l"] // SEGMENT))
-    length = round(p["l"] / pieces, 2)
-    nodes = [device.pins["a"]] + [f"{device.path}#{k}" for k in range(1, int(pieces))] + [device.pins["b"]]
-    units = []
-    for k in range(int(pieces)):
-        lower, upper = (nodes[k], nodes[k + 1]) if k % 2 == 0 else (nodes[k + 1], nodes[k])
-        units.append(Unit("res", {"w": p["w"], "l": length}, {"bottom": lower, "top": upper}, owner=device))
-    return units
+    per_unit, stripes = folding(p["l"], p["w"], count)
+    pieces = count * per_unit
+    stripe = (p["l"] / pieces - (stripes - 1) * (BEND_MODEL * (p["w"] + 0.006) + STRIPE_SPACE)) / stripes
+    params = {"w": p["w"], "l": round(stripe / 0.005) * 0.005, "b": stripes - 1}
+    nodes = [device.pins["a"]] + [f"{device.path}#{k}" for k in range(1, pieces)] + [device.pins["b"]]
+
+    # an odd number of stripes ends at the top, so every second piece is drawn upside down to meet its neighbour
+    return [Unit("res", params, {"first": nodes[k], "last": nodes[k + 1]}, owner=device,
+                 flip=stripes % 2 == 1 and k % 2 == 1) for k in range(pieces)]
 
 
 def dummy(unit):
@@ -279,7 +324,8 @@ def arrange(devices, arrangement, rows, dummies):
                     pair = [a[k] if k < len(a) else None, b[k] if k < len(b) else None]
                     order += [u for u in (pair if k % 2 == 0 else pair[::-1]) if u is not None]
             else:
-                order += split(d, 1)
+                shared = arrangement == "interleaved" and d.kind == "res"
+                order += split(d, max(1, round(d.params["l"] / SHARE)) if shared else 1)
         if arrangement == "by gate":
             order.sort(key=lambda u: u.nets["g"])
         if arrangement == "interleaved":
@@ -314,7 +360,8 @@ class Drawing:
         self.square({"m1": "m2", "m2": "m3", "m3": "m4", "m4": "m5"}[lower], x, y, 0.15)
 
     def pcell(self, kind, params):
-        text = {k: (str(v) if k == "ng" else f"{v:.4f}".rstrip("0").rstrip(".") + "u") for k, v in params.items()}
+        text = {k: (v if k == "Nx" else str(v) if k in ("ng", "b") else f"{v:.4f}".rstrip("0").rstrip(".") + "u")
+                for k, v in params.items()}
         key = (kind, tuple(sorted(text.items())))
         if key not in self.cells:
             cell = self.layout.create_cell(PCELLS.get(kind, kind), "SG13_dev", text)
@@ -323,8 +370,9 @@ class Drawing:
             self.cells[key] = cell
         return self.cells[key]
 
-    def place(self, cell, x, y):
-        self.target.insert(db.DCellInstArray(cell.cell_index(), db.DTrans(x, y)))
+    def place(self, cell, x, y, flip=False):
+        turn = db.DTrans.M0 if flip else db.DTrans.R0
+        self.target.insert(db.DCellInstArray(cell.cell_index(), db.DTrans(turn, x, y)))
 
     def boxes(self, cell, layer):
         region = db.Region(cell.begin_shapes_rec(self.layout.layer(*LAYERS[layer]))).merged()
@@ -342,9 +390,19 @@ def measure(drawing, unit):
         unit.gates = [(b[0], b[2]) for b in drawing.boxes(unit.cell, "gatpoly")]
         unit.height = y1 - y0
         return GATE + 0.35 + (x1 - x0) + 0.4
+    if unit.kind == "hbt":
+        box = unit.cell.dbbox()
+        unit.box, unit.height = (box.left, box.bottom), box.height()
+        return box.width() + 1.0
     if unit.kind == "res":
-        unit.height = unit.params["l"]
-        return unit.params["w"] + 1.6
+        unit.height = length = unit.params["l"]
+        unit.span = unit.params["w"] + unit.params["b"] * (unit.params["w"] + STRIPE_SPACE)
+        contacts = sorted(((b[0] + b[2]) / 2, (b[1] + b[3]) / 2) for b in drawing.boxes(unit.cell, "m1"))
+        unit.ends = {}
+        for end, (cx, cy) in zip(("first", "last"), contacts):
+            cy = length - cy if unit.flip else cy
+            unit.ends[end] = (cx, cy, "top" if cy > length / 2 else "bottom")
+        return unit.span + 1.7
     unit.height = unit.params["l"]
     return max(unit.params["w"], 4.0) + 1.2 + 3.0
 
@@ -384,18 +442,39 @@ def draw_mos(drawing, unit, x, y):
     return pins
 
 
-def draw_res(drawing, unit, x, y, joins):
-    w, length = unit.params["w"], unit.params["l"]
-    ox, oy = x + 0.5, y
+def draw_hbt(drawing, unit, x, y):
+    """Base out to the left on metal1, collector up by a metal1 tab at its right end, emitter straight up on metal2."""
+    ox, oy = x - unit.box[0], y - unit.box[1]
     drawing.place(unit.cell, ox, oy)
-    centre, side, pins = ox + w / 2, ox + w + 0.65, []
-    if "top" not in joins:
-        drawing.via("m1", centre, oy + length + 0.28)
-        pins.append((unit.nets["top"], centre, oy + length + 0.13))
-    if "bottom" not in joins:
-        drawing.via("m1", centre, oy - 0.28)
-        drawing.box("m2", centre - 0.15, oy - 0.43, side + 0.145, oy - 0.13)
-        pins.append((unit.nets["bottom"], side, oy - 0.43))
+    strips = drawing.boxes(unit.cell, "m1")
+    base, collector = min(strips, key=lambda b: b[1]), max(strips, key=lambda b: b[3])
+    emitter = drawing.boxes(unit.cell, "m2")[0]
+
+    bx, by = ox + base[0] - 0.9, oy + (base[1] + base[3]) / 2
+    drawing.box("m1", bx - 0.15, oy + base[1], ox + base[0] + 0.1, oy + base[3])
+    drawing.via("m1", bx, by)
+    cx, cy = ox + collector[2] - 0.15, oy + collector[3] + 0.6
+    drawing.box("m1", cx - 0.15, oy + collector[1], cx + 0.15, cy)
+    drawing.via("m1", cx, cy)
+    return [(unit.nets["base"], bx, by - 0.15), (unit.nets["collector"], cx, cy - 0.15),
+            (unit.nets["emitter"], ox + emitter[0] + 0.3, oy + emitter[1])]
+
+
+def draw_res(drawing, unit, x, y, joins):
+    """Ends not joined to a neighbour go up on metal2, from the top directly and from the bottom by a lane beside it."""
+    ox, pins = x + 0.85, []
+    drawing.place(unit.cell, ox, y + unit.height if unit.flip else y, unit.flip)
+    for end, (cx, cy, side) in unit.ends.items():
+        if end in joins:
+            continue
+        px, py = ox + cx, y + cy
+        drawing.via("m1", px, py)
+        if side == "top":
+            pins.append((unit.nets[end], px, py - 0.15))
+        else:
+            lane = x + 0.35 if cx < unit.span / 2 else ox + unit.span + 0.5
+            drawing.box("m2", min(px, lane) - 0.145, py - 0.15, max(px, lane) + 0.145, py + 0.15)
+            pins.append((unit.nets[end], lane, py - 0.15))
     return pins
 
 
@@ -500,15 +579,16 @@ def draw_row(drawing, row):
         drawing.box("tgo", -0.4, -0.4, row.width + 0.4, row.height + 0.4)
 
     elif row.kind == "res":
+        # neighbouring pieces of one resistor in series, joined on metal1 where their ends meet
         row.height = 2 * (1.0 + 0.43) + tallest
         base, x, previous = 1.43, 0.0, None
         joins = {id(u): set() for u in units}
         for item in row.items:
-            if item != "break" and previous is not None and previous.owner is item.owner:
-                for end in ("top", "bottom"):
-                    if previous.nets[end] == item.nets[end]:
-                        joins[id(previous)].add(end)
-                        joins[id(item)].add(end)
+            if (item != "break" and previous is not None and previous.owner is item.owner
+                    and previous.nets["last"] == item.nets["first"]
+                    and previous.ends["last"][2] == item.ends["first"][2]):
+                joins[id(previous)].add("last")
+                joins[id(item)].add("first")
             previous = item if item != "break" else None
         previous = None
         for item in row.items:
@@ -517,15 +597,33 @@ def draw_row(drawing, row):
                 previous = None
                 continue
             pins += draw_res(drawing, item, x, base, joins[id(item)])
-            if previous is not None and joins[id(previous)] & joins[id(item)]:
-                length = item.params["l"]
-                for end in joins[id(previous)] & joins[id(item)]:
-                    y = base + length + 0.13 if end == "top" else base - 0.43
-                    if previous.nets[end] == item.nets[end]:
-                        drawing.box("m1", previous.x + 0.52, y, x + 0.5 + item.params["w"] - 0.02, y + 0.3)
+            if previous is not None and "first" in joins[id(item)]:
+                (left, low, _), (right, high, _) = previous.ends["last"], item.ends["first"]
+                drawing.box("m1", previous.x + 0.85 + left - 0.23, base + min(low, high) - 0.15,
+                            x + 0.85 + right + 0.23, base + max(low, high) + 0.15)
             item.x, previous = x, item
             x += item.width
         row.width = x
+
+    elif row.kind == "hbt":
+        # own tie ring, apart from the ptap rows of the mos groups
+        row.height = 2 * (TAP["nmos"] + CLEAR) + tallest
+        columns, x = [1.0], 2.8
+        for unit in units:
+            pins += draw_hbt(drawing, unit, x, TAP["nmos"] + CLEAR)
+            x += unit.width
+        columns.append(x + 1.0)
+        x += 2.8
+        row.width = x
+        edge = drawing.pcell("ptap1", {"w": x - 2.0, "l": TAP["nmos"]})
+        side = drawing.pcell("ptap1", {"w": 0.8, "l": row.height - 2 * TAP["nmos"] - 1.0})
+        for y in (0.0, row.height - TAP["nmos"]):
+            drawing.place(edge, 1.0, y)
+        for column in columns:
+            drawing.place(side, column, TAP["nmos"] + 0.5)
+            drawing.box("m1", column + 0.25, 0.4, column + 0.55, row.height - 0.4)
+        drawing.via("m1", columns[0] + 0.4, row.height - 0.4)
+        pins.append(("vss", columns[0] + 0.4, row.height - 0.55))
 
     else:
         row.height = tallest + 1.2 + 3.1 + 0.5
