@@ -1,65 +1,97 @@
 .subckt fdb_in ip in op on cmc gpp gnp gpn gnn vdd vss nbias pbias abn abp
 
 * input pair
-* At 2.7 V the tails sit near 0.3 V, below the 0.35 V rule, because a wider pair would steer fully
-* before 0.5 V differential. They stay in saturation at tt and, just, at ss and -40 C.
-xinput_p drain_p ip tail_input vss sg13_hv_nmos w=12u l=2u ng=4 $ gm 0.21 mS at 40 uA, linear to 0.5 V differential
-xinput_n drain_n in tail_input vss sg13_hv_nmos w=12u l=2u ng=4 $ same as input_p
-xtail_input tail_input nbias vss vss sg13_hv_nmos w=32u l=2u ng=8 $ eight units, 80 uA
+* Each pair is fed at the midpoint of its two degeneration halves, so the sink's noise is
+* common mode and never reaches the differential path.
+xinput_p drain_p ip source_ip vss sg13_hv_nmos w=192u l=1u ng=8 $ moderate inversion, vgs 0.88 v at 80 ua ss -40 c
+xinput_n drain_n in source_in vss sg13_hv_nmos w=192u l=1u ng=8 $ same as input_p
+xdegen_ip source_ip tail_input vss rppd w=4u l=15.15u $ 1 kohm half, full steering beyond 0.35 v
+xdegen_in source_in tail_input vss rppd w=4u l=15.15u $ same as degen_ip
+xtail_input tail_input tail_cascode sink_input vss sg13_hv_nmos w=128u l=0.5u ng=16 $ cascode, the input common mode moves the tail
+xsink_input sink_input tail_gate vss vss sg13_hv_nmos w=128u l=1u ng=16 $ 160 ua at vdsat near 0.13 v
 
 * feedback pair
-xfeedback_p drain_p on tail_feedback vss sg13_hv_nmos w=12u l=2u ng=4 $ matches the input pair
-xfeedback_n drain_n op tail_feedback vss sg13_hv_nmos w=12u l=2u ng=4 $ matches the input pair
-xtail_feedback tail_feedback nbias vss vss sg13_hv_nmos w=32u l=2u ng=8 $ eight units, 80 uA
+xfeedback_p drain_p on source_fp vss sg13_hv_nmos w=192u l=1u ng=8 $ matches the input pair
+xfeedback_n drain_n op source_fn vss sg13_hv_nmos w=192u l=1u ng=8 $ matches the input pair
+xdegen_fp source_fp tail_feedback vss rppd w=4u l=15.15u $ matches degen_ip
+xdegen_fn source_fn tail_feedback vss rppd w=4u l=15.15u $ matches degen_ip
+xtail_feedback tail_feedback tail_cascode sink_feedback vss sg13_hv_nmos w=128u l=0.5u ng=16 $ matches tail_input
+xsink_feedback sink_feedback tail_gate vss vss sg13_hv_nmos w=128u l=1u ng=16 $ matches sink_input
 
-* start-up keeper
-* With the outputs stuck near vss the feedback pair is off and the gate nodes can balance there.
-* The keeper then passes the feedback tail current through the input pair, which pulls the gate
-* nodes down and restarts the loop. With the two tails at one voltage it carries no current.
-xkeeper tail_input nbias tail_feedback vss sg13_hv_nmos w=5u l=1u $ restarts with cmc only 0.3 V above balance
+* tail bias
+* A wide-swing mirror, so the sinks copy the reference at the same 0.15 v drain voltage.
+xtail_feed tail_gate pbias vdd vdd sg13_hv_pmos w=4u l=2u $ half pbias unit, 5 ua
+xtail_ref_cascode tail_gate tail_cascode tail_ref vss sg13_hv_nmos w=4u l=0.5u $ one 32nd of the tail cascode
+xtail_ref tail_ref tail_gate vss vss sg13_hv_nmos w=4u l=1u $ one 32nd of the sink
+xcascode_feed tail_cascode pbias vdd vdd sg13_hv_pmos w=4u l=2u $ half pbias unit, 5 ua
+xcascode_diode tail_cascode tail_cascode cascode_base vss sg13_hv_nmos w=4u l=0.5u $ cascode density
+xcascode_base cascode_base vss vss rppd w=0.5u l=59u $ 30 kohm, 0.15 v under the cascode
 
 * pair cascodes
-xcascode_p gpp ncascode drain_p vss sg13_hv_nmos w=20u l=1u ng=4 $ holds the pair drains near 1.1 V
-xcascode_n gpn ncascode drain_n vss sg13_hv_nmos w=20u l=1u ng=4 $ same as cascode_p
+xcascode_p gpp ncascode drain_p vss sg13_hv_nmos w=40u l=1u ng=8 $ 140 ua, drains about 0.35 v above the sources
+xcascode_n gpn ncascode drain_n vss sg13_hv_nmos w=40u l=1u ng=8 $ same as cascode_p
 
-* gate-node loads
-* One fixed unit and nine cmc units per node. The fixed part stays below the 20 uA of the
-* floating sink, so cmc alone can pull the outputs back from either rail, even with both pairs
-* cut off at power-up.
-xsource_p load_p pbias vdd vdd sg13_hv_pmos w=8u l=2u $ one unit, 10 uA
-xcontrol_p load_p cmc vdd vdd sg13_hv_pmos w=18u l=0.5u ng=9 $ nine cmo units, 90 uA at balance
-xpcascode_p gpp pcascode load_p vdd sg13_hv_pmos w=24u l=0.5u ng=4 $ vdsat 0.27 V at 100 uA
-xsource_n load_n pbias vdd vdd sg13_hv_pmos w=8u l=2u $ one unit, 10 uA
-xcontrol_n load_n cmc vdd vdd sg13_hv_pmos w=18u l=0.5u ng=9 $ nine cmo units, 90 uA at balance
-xpcascode_n gpn pcascode load_n vdd sg13_hv_pmos w=24u l=0.5u ng=4 $ same as pcascode_p
+* cascode gate
+* The gate stands on the input tail, so the pair drains follow the input common mode over
+* supply and process. The small feed current is common mode to the input pair.
+xshift_feed ncascode pbias vdd vdd sg13_hv_pmos w=2u l=2u $ quarter unit, 2.5 ua
+xshift_diode ncascode ncascode shift vss sg13_hv_nmos w=1u l=1u $ near the cascode density
+xshift_res shift tail_input vss rppd w=0.5u l=314u $ 160 kohm, 0.4 v of pair drain headroom
+
+* quiet loads
+* Each gate node takes its current from a degenerated source whose gate is set by a scaled
+* replica. cmc steers the replica, so the noise of the steering devices is common mode and the
+* loop still moves the whole node current.
+xsource_p gpp source_gate load_p vdd sg13_hv_pmos w=72u l=0.5u ng=18 $ eighteen replica fingers, 180 ua
+xsource_n gpn source_gate load_n vdd sg13_hv_pmos w=72u l=0.5u ng=18 $ same as source_p
+xsource_deg_p vdd load_p vss rppd w=18u l=194u $ 2.8 kohm, 0.5 v drop, noise near 4kt/r
+xsource_deg_n vdd load_n vss rppd w=18u l=194u $ same as source_deg_p
+xsource_ref source_gate source_gate load_ref vdd sg13_hv_pmos w=4u l=0.5u $ one finger of source_p
+xsource_ref_deg vdd load_ref vss rppd w=1u l=194u $ eighteen times source_deg_p
+xsource_ref_feed source_gate nbias vss vss sg13_hv_nmos w=2u l=2u $ half nbias unit, 5 ua
+xsteer_sink source_gate steer vss vss sg13_hv_nmos w=2u l=2u $ copies the steer unit, 5 ua at balance
+xsteer_diode steer steer vss vss sg13_hv_nmos w=2u l=2u $ mirror input
+xsteer_unit steer cmc vdd vdd sg13_hv_pmos w=1u l=0.5u $ half cmo unit, 5 ua at balance
 
 * class-ab output, op side
-xm9 gpp abn gnp vss sg13_hv_nmos w=1u l=0.5u $ interface size, 10 uA
-xm10 gnp abp gpp vdd sg13_hv_pmos w=3u l=0.5u $ interface size, 10 uA
-xsink_p sink_p nbias vss vss sg13_hv_nmos w=8u l=2u ng=2 $ two units, 20 uA
-xsink_cascode_p gnp nstack sink_p vss sg13_hv_nmos w=16u l=1u ng=4 $ keeps the sink drain near 0.38 V
-xm11 op gpp vdd vdd sg13_hv_pmos w=12u l=0.5u $ interface size, 80 uA
-xm12 op gnp vss vss sg13_hv_nmos w=4u l=0.5u $ interface size, 80 uA
+xm9 gpp abn gnp vss sg13_hv_nmos w=1u l=0.5u $ interface size, 10 ua
+xm10 gnp abp gpp vdd sg13_hv_pmos w=3u l=0.5u $ interface size, 10 ua
+xfloat_p gnp float_gate float_deg_p vss sg13_hv_nmos w=8u l=2u $ 20 ua
+xfloat_deg_p float_deg_p vss vss rppd w=1u l=58u $ 15 kohm, 0.3 v drop
+xm11 op gpp vdd vdd sg13_hv_pmos w=6u l=0.5u $ half the interface size, 40 ua
+xm12 op gnp vss vss sg13_hv_nmos w=2u l=0.5u $ half the interface size, 40 ua
 
 * class-ab output, on side
-xm13 gpn abn gnn vss sg13_hv_nmos w=1u l=0.5u $ interface size, 10 uA
-xm14 gnn abp gpn vdd sg13_hv_pmos w=3u l=0.5u $ interface size, 10 uA
-xsink_n sink_n nbias vss vss sg13_hv_nmos w=8u l=2u ng=2 $ two units, 20 uA
-xsink_cascode_n gnn nstack sink_n vss sg13_hv_nmos w=16u l=1u ng=4 $ same as sink_cascode_p
-xm15 on gpn vdd vdd sg13_hv_pmos w=12u l=0.5u $ interface size, 80 uA
-xm16 on gnn vss vss sg13_hv_nmos w=4u l=0.5u $ interface size, 80 uA
+xm13 gpn abn gnn vss sg13_hv_nmos w=1u l=0.5u $ interface size, 10 ua
+xm14 gnn abp gpn vdd sg13_hv_pmos w=3u l=0.5u $ interface size, 10 ua
+xfloat_n gnn float_gate float_deg_n vss sg13_hv_nmos w=8u l=2u $ 20 ua
+xfloat_deg_n float_deg_n vss vss rppd w=1u l=58u $ same as float_deg_p
+xm15 on gpn vdd vdd sg13_hv_pmos w=6u l=0.5u $ half the interface size, 40 ua
+xm16 on gnn vss vss sg13_hv_nmos w=2u l=0.5u $ half the interface size, 40 ua
+
+* floating sink gate
+xfloat_ref float_gate float_gate float_ref_deg vss sg13_hv_nmos w=4u l=2u $ half of float_p
+xfloat_ref_deg float_ref_deg vss vss rppd w=1u l=116u $ twice float_deg_p
+xfloat_ref_feed float_gate pbias vdd vdd sg13_hv_pmos w=8u l=2u $ pbias unit, 10 ua
 
 * compensation
-* The capacitors return to the cascode sources, not to the output gates. Gate Miller barely splits
-* the pole that the 3 pF adc load sets, and here the loop stays near 150 MHz at 10 % overshoot.
-xcomp_p drain_p op cap_cmim w=13u l=13u $ about 0.26 pF
-xcomp_n drain_n on cap_cmim w=13u l=13u $ same as comp_p
+xcomp_p drain_p op cap_cmim w=20u l=20u $ about 0.6 pf
+xcomp_n drain_n on cap_cmim w=20u l=20u $ same as comp_p
 
-* cascode gates
-xnfeed ncascode pbias vdd vdd sg13_hv_pmos w=8u l=2u $ pbias unit, 10 uA
-xnupper ncascode ncascode nstack vss sg13_hv_nmos w=16u l=1u ng=2 $ near weak inversion, 1.0 V
-xnlower nstack nstack vss vss sg13_hv_nmos w=2u l=4u $ 1.24 V, also the sink cascode gate
-xpfeed pcascode nbias vss vss sg13_hv_nmos w=4u l=2u $ nbias unit, 10 uA
-xpdiode pcascode pcascode vdd vdd sg13_hv_pmos w=1.5u l=2u $ vdd - 1.62 V, loads near vdd - 0.46 V
+* start-up clamp
+* With the outputs near vss the feedback pair is cut off and the gate nodes settle high, which
+* holds the outputs there. A degenerated pmos pair compares the two tails, and once the feedback
+* tail is about 0.2 v below the input tail its current beats the bleeder and the excess is
+* mirrored into sinks at the pair drains, which pull the gate nodes down. At equal tails the
+* bleeder takes the whole sense current and the sinks carry none.
+xclamp_supply clamp_top pbias vdd vdd sg13_hv_pmos w=4u l=2u $ half unit, 5 ua
+xclamp_sense clamp_gate tail_feedback clamp_sense_src clamp_sense_src sg13_hv_pmos w=4u l=1u $ small, weak inversion
+xclamp_refer vss tail_input clamp_refer_src clamp_refer_src sg13_hv_pmos w=4u l=1u $ same as clamp_sense
+xclamp_sense_deg clamp_top clamp_sense_src vss rppd w=0.5u l=118u $ 60 kohm, 0.3 v at the full 5 ua
+xclamp_refer_deg clamp_top clamp_refer_src vss rppd w=0.5u l=118u $ same as clamp_sense_deg
+xclamp_bleed clamp_gate nbias vss vss sg13_hv_nmos w=1.4u l=2u $ 3.5 ua, above the 2.5 ua at balance
+xclamp_diode clamp_gate clamp_gate vss vss sg13_hv_nmos w=1u l=0.5u $ mirror input
+xclamp_p drain_p clamp_gate vss vss sg13_hv_nmos w=120u l=0.5u ng=8 $ 180 ua from 1.5 ua of excess
+xclamp_n drain_n clamp_gate vss vss sg13_hv_nmos w=120u l=0.5u ng=8 $ same as clamp_p
 
 .ends fdb_in

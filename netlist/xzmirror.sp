@@ -1,28 +1,29 @@
 .subckt xzmirror gpp gnp gpn gnn zp zn cmzi vdd vss nbias pbias
 
-* The replicas must match the fdb output devices in finger count as well as size.
+* The replicas must match the fdb_in output devices in finger count and orientation as well as size.
 * zp side
-xpreplica_zp pmid_zp gpp vdd vdd sg13_hv_pmos w=12u l=0.5u $ copy of the op output pmos
-xnreplica_zp nmid_zp gnp vss vss sg13_hv_nmos w=4u l=0.5u $ copy of the op output nmos
-xsource_zp pmid_zp pbias vdd vdd sg13_hv_pmos w=40u l=2u ng=5 $ five pbias units, 50 uA
-xsink_zp nmid_zp sinkgate vss vss sg13_hv_nmos w=15u l=1u ng=5 $ five 3u fingers
-xpcascode_zp zp pcascode pmid_zp pmid_zp sg13_hv_pmos w=32u l=0.5u ng=4 $ vdsat 0.23 V at 90 uA, well at source
-xncascode_zp zp ncascode nmid_zp vss sg13_hv_nmos w=32u l=0.5u ng=4 $ vdsat 0.17 V at 90 uA
+xpreplica_zp pmid_zp gpp vdd vdd sg13_hv_pmos w=6u l=0.5u $ copy of the op output pmos, 40 ua
+xnreplica_zp nmid_zp gnp vss vss sg13_hv_nmos w=2u l=0.5u $ copy of the op output nmos, 40 ua
+xsource_zp pmid_zp pbias vdd vdd sg13_hv_pmos w=12.8u l=2u ng=2 $ 1.6 pbias units, 16 ua
+xsink_zp nmid_zp sinkgate vss vss sg13_hv_nmos w=16u l=1u ng=8 $ eight diodes, 20 ua at balance
+xpcascode_zp zp pcascode pmid_zp pmid_zp sg13_hv_pmos w=24u l=0.5u ng=2 $ density of plower, 60 ua
+xncascode_zp zp ncascode nmid_zp vss sg13_hv_nmos w=16u l=0.5u ng=2 $ vdsat near 0.17 v at 60 ua
 
 * zn side
-xpreplica_zn pmid_zn gpn vdd vdd sg13_hv_pmos w=12u l=0.5u $ copy of the on output pmos
-xnreplica_zn nmid_zn gnn vss vss sg13_hv_nmos w=4u l=0.5u $ copy of the on output nmos
-xsource_zn pmid_zn pbias vdd vdd sg13_hv_pmos w=40u l=2u ng=5 $ five pbias units, 50 uA
-xsink_zn nmid_zn sinkgate vss vss sg13_hv_nmos w=15u l=1u ng=5 $ five 3u fingers
-xpcascode_zn zn pcascode pmid_zn pmid_zn sg13_hv_pmos w=32u l=0.5u ng=4 $ vdsat 0.23 V at 90 uA, well at source
-xncascode_zn zn ncascode nmid_zn vss sg13_hv_nmos w=32u l=0.5u ng=4 $ vdsat 0.17 V at 90 uA
+xpreplica_zn pmid_zn gpn vdd vdd sg13_hv_pmos w=6u l=0.5u $ copy of the on output pmos, 40 ua
+xnreplica_zn nmid_zn gnn vss vss sg13_hv_nmos w=2u l=0.5u $ copy of the on output nmos, 40 ua
+xsource_zn pmid_zn pbias vdd vdd sg13_hv_pmos w=12.8u l=2u ng=2 $ 1.6 pbias units, 16 ua
+xsink_zn nmid_zn sinkgate vss vss sg13_hv_nmos w=16u l=1u ng=8 $ eight diodes, 20 ua at balance
+xpcascode_zn zn pcascode pmid_zn pmid_zn sg13_hv_pmos w=24u l=0.5u ng=2 $ density of plower, 60 ua
+xncascode_zn zn ncascode nmid_zn vss sg13_hv_nmos w=16u l=0.5u ng=2 $ vdsat near 0.17 v at 60 ua
 
 * common-mode sink
-* The sinks run at 5/4 of the cmzi current (50 uA at balance), so the z loop reaches about
-* 40 uS against the 4 pF compensation at each z. Both replicas sit at lower drain
-* voltages than the fdb outputs and the nmos loses about 3 uA more, which the extra sink returns.
-xcontrol sinkgate cmzi vdd vdd sg13_hv_pmos w=8u l=0.5u ng=4 $ four cmo units, 40 uA at balance
-xsinkdiode sinkgate sinkgate vss vss sg13_hv_nmos w=12u l=1u ng=4 $ four 3u fingers
+* The offset sink takes three quarters of the cmo unit before the diode sees it, so a quarter of
+* the unit current swings the sinks by their full value. The z loop gets four times the gain of a
+* plain mirror without more sink current, and the extra gain sits where its noise is common mode.
+xcontrol sinkgate cmzi vdd vdd sg13_hv_pmos w=2u l=0.5u $ one cmo unit, 10 ua at balance
+xoffset sinkgate nbias vss vss sg13_hv_nmos w=3u l=2u $ three quarters of an nbias unit
+xsinkdiode sinkgate sinkgate vss vss sg13_hv_nmos w=2u l=1u $ one finger of sink_zp, 2.5 ua
 
 * nmos cascode bias
 * The gate sits halfway between a two-diode stack and a pmos diode, so the replica drain follows
