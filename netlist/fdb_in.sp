@@ -7,25 +7,25 @@ xinput_p drain_p ip source_ip vss sg13_hv_nmos w=192u l=1u ng=8 $ moderate inver
 xinput_n drain_n in source_in vss sg13_hv_nmos w=192u l=1u ng=8 $ same as input_p
 xdegen_ip source_ip tail_input vss rppd w=4u l=15.15u $ 1 kohm half, full steering beyond 0.35 v
 xdegen_in source_in tail_input vss rppd w=4u l=15.15u $ same as degen_ip
-xtail_input tail_input tail_cascode sink_input vss sg13_hv_nmos w=128u l=0.5u ng=16 $ cascode, the input common mode moves the tail
-xsink_input sink_input tail_gate vss vss sg13_hv_nmos w=128u l=1u ng=16 $ 160 ua at vdsat near 0.13 v
+xtail_input tail_input tail_cascode sink_input vss sg13_hv_nmos w=128u l=0.5u ng=32 $ cascode, the input common mode moves the tail
+xsink_input sink_input tail_gate vss vss sg13_hv_nmos w=128u l=0.5u ng=32 $ 160 ua at vdsat near 0.12 v
 
 * feedback pair
 xfeedback_p drain_p on source_fp vss sg13_hv_nmos w=192u l=1u ng=8 $ matches the input pair
 xfeedback_n drain_n op source_fn vss sg13_hv_nmos w=192u l=1u ng=8 $ matches the input pair
 xdegen_fp source_fp tail_feedback vss rppd w=4u l=15.15u $ matches degen_ip
 xdegen_fn source_fn tail_feedback vss rppd w=4u l=15.15u $ matches degen_ip
-xtail_feedback tail_feedback tail_cascode sink_feedback vss sg13_hv_nmos w=128u l=0.5u ng=16 $ matches tail_input
-xsink_feedback sink_feedback tail_gate vss vss sg13_hv_nmos w=128u l=1u ng=16 $ matches sink_input
+xtail_feedback tail_feedback tail_cascode sink_feedback vss sg13_hv_nmos w=128u l=0.5u ng=32 $ matches tail_input
+xsink_feedback sink_feedback tail_gate vss vss sg13_hv_nmos w=128u l=0.5u ng=32 $ matches sink_input
 
 * tail bias
-* A wide-swing mirror, so the sinks copy the reference at the same 0.15 v drain voltage.
+* A wide-swing mirror, so the sinks copy the reference at the same 0.2 v drain voltage.
 xtail_feed tail_gate pbias vdd vdd sg13_hv_pmos w=4u l=2u $ half pbias unit, 5 ua
 xtail_ref_cascode tail_gate tail_cascode tail_ref vss sg13_hv_nmos w=4u l=0.5u $ one 32nd of the tail cascode
-xtail_ref tail_ref tail_gate vss vss sg13_hv_nmos w=4u l=1u $ one 32nd of the sink
+xtail_ref tail_ref tail_gate vss vss sg13_hv_nmos w=4u l=0.5u $ one 32nd of the sink
 xcascode_feed tail_cascode pbias vdd vdd sg13_hv_pmos w=4u l=2u $ half pbias unit, 5 ua
 xcascode_diode tail_cascode tail_cascode cascode_base vss sg13_hv_nmos w=4u l=0.5u $ cascode density
-xcascode_base cascode_base vss vss rppd w=0.5u l=59u $ 30 kohm, 0.15 v under the cascode
+xcascode_base cascode_base vss vss rppd w=0.5u l=78.6u $ 40 kohm, 0.2 v under the cascode
 
 * pair cascodes
 xcascode_p gpp ncascode drain_p vss sg13_hv_nmos w=40u l=1u ng=8 $ 140 ua, drains about 0.35 v above the sources
@@ -58,16 +58,16 @@ xm9 gpp abn gnp vss sg13_hv_nmos w=1u l=0.5u $ interface size, 10 ua
 xm10 gnp abp gpp vdd sg13_hv_pmos w=3u l=0.5u $ interface size, 10 ua
 xfloat_p gnp float_gate float_deg_p vss sg13_hv_nmos w=8u l=2u $ 20 ua
 xfloat_deg_p float_deg_p vss vss rppd w=1u l=58u $ 15 kohm, 0.3 v drop
-xm11 op gpp vdd vdd sg13_hv_pmos w=6u l=0.5u $ half the interface size, 40 ua
-xm12 op gnp vss vss sg13_hv_nmos w=2u l=0.5u $ half the interface size, 40 ua
+xm11 op gpp vdd vdd sg13_hv_pmos w=14u l=1u ng=2 $ twice the length for flicker noise, 40 ua at tt
+xm12 op gnp vss vss sg13_hv_nmos w=5u l=1u $ twice the length for flicker noise, 40 ua at tt
 
 * class-ab output, on side
 xm13 gpn abn gnn vss sg13_hv_nmos w=1u l=0.5u $ interface size, 10 ua
 xm14 gnn abp gpn vdd sg13_hv_pmos w=3u l=0.5u $ interface size, 10 ua
 xfloat_n gnn float_gate float_deg_n vss sg13_hv_nmos w=8u l=2u $ 20 ua
 xfloat_deg_n float_deg_n vss vss rppd w=1u l=58u $ same as float_deg_p
-xm15 on gpn vdd vdd sg13_hv_pmos w=6u l=0.5u $ half the interface size, 40 ua
-xm16 on gnn vss vss sg13_hv_nmos w=2u l=0.5u $ half the interface size, 40 ua
+xm15 on gpn vdd vdd sg13_hv_pmos w=14u l=1u ng=2 $ same as m11
+xm16 on gnn vss vss sg13_hv_nmos w=5u l=1u $ same as m12
 
 * floating sink gate
 xfloat_ref float_gate float_gate float_ref_deg vss sg13_hv_nmos w=4u l=2u $ half of float_p
@@ -80,18 +80,18 @@ xcomp_n drain_n on cap_cmim w=20u l=20u $ same as comp_p
 
 * start-up clamp
 * With the outputs near vss the feedback pair is cut off and the gate nodes settle high, which
-* holds the outputs there. A degenerated pmos pair compares the two tails, and once the feedback
-* tail is about 0.2 v below the input tail its current beats the bleeder and the excess is
-* mirrored into sinks at the pair drains, which pull the gate nodes down. At equal tails the
-* bleeder takes the whole sense current and the sinks carry none.
+* holds the outputs there. A degenerated pmos pair compares the two tails. Once the feedback tail
+* is about 60 mv below the input tail its current beats the bleeder, and the excess is mirrored
+* into sinks at the pair drains that pull the gate nodes down. At equal tails the bleeder takes the
+* whole sense current and the sinks carry none.
 xclamp_supply clamp_top pbias vdd vdd sg13_hv_pmos w=4u l=2u $ half unit, 5 ua
 xclamp_sense clamp_gate tail_feedback clamp_sense_src clamp_sense_src sg13_hv_pmos w=4u l=1u $ small, weak inversion
 xclamp_refer vss tail_input clamp_refer_src clamp_refer_src sg13_hv_pmos w=4u l=1u $ same as clamp_sense
-xclamp_sense_deg clamp_top clamp_sense_src vss rppd w=0.5u l=118u $ 60 kohm, 0.3 v at the full 5 ua
-xclamp_refer_deg clamp_top clamp_refer_src vss rppd w=0.5u l=118u $ same as clamp_sense_deg
-xclamp_bleed clamp_gate nbias vss vss sg13_hv_nmos w=1.4u l=2u $ 3.5 ua, above the 2.5 ua at balance
+xclamp_sense_deg clamp_top clamp_sense_src vss rppd w=0.5u l=78.6u $ 40 kohm, 0.2 v at the full 5 ua
+xclamp_refer_deg clamp_top clamp_refer_src vss rppd w=0.5u l=78.6u $ same as clamp_sense_deg
+xclamp_bleed clamp_gate nbias vss vss sg13_hv_nmos w=1.2u l=2u $ 3 ua, above the 2.5 ua at balance
 xclamp_diode clamp_gate clamp_gate vss vss sg13_hv_nmos w=1u l=0.5u $ mirror input
-xclamp_p drain_p clamp_gate vss vss sg13_hv_nmos w=120u l=0.5u ng=8 $ 180 ua from 1.5 ua of excess
-xclamp_n drain_n clamp_gate vss vss sg13_hv_nmos w=120u l=0.5u ng=8 $ same as clamp_p
+xclamp_p drain_p clamp_gate vss vss sg13_hv_nmos w=150u l=0.5u ng=10 $ 300 ua from the full 2 ua of excess
+xclamp_n drain_n clamp_gate vss vss sg13_hv_nmos w=150u l=0.5u ng=10 $ same as clamp_p
 
 .ends fdb_in

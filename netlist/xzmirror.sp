@@ -2,16 +2,16 @@
 
 * The replicas must match the fdb_in output devices in finger count and orientation as well as size.
 * zp side
-xpreplica_zp pmid_zp gpp vdd vdd sg13_hv_pmos w=6u l=0.5u $ copy of the op output pmos, 40 ua
-xnreplica_zp nmid_zp gnp vss vss sg13_hv_nmos w=2u l=0.5u $ copy of the op output nmos, 40 ua
+xpreplica_zp pmid_zp gpp vdd vdd sg13_hv_pmos w=14u l=1u ng=2 $ copy of the op output pmos, 40 ua
+xnreplica_zp nmid_zp gnp vss vss sg13_hv_nmos w=5u l=1u $ copy of the op output nmos, 40 ua
 xsource_zp pmid_zp pbias vdd vdd sg13_hv_pmos w=12.8u l=2u ng=2 $ 1.6 pbias units, 16 ua
 xsink_zp nmid_zp sinkgate vss vss sg13_hv_nmos w=16u l=1u ng=8 $ eight diodes, 20 ua at balance
 xpcascode_zp zp pcascode pmid_zp pmid_zp sg13_hv_pmos w=24u l=0.5u ng=2 $ density of plower, 60 ua
 xncascode_zp zp ncascode nmid_zp vss sg13_hv_nmos w=16u l=0.5u ng=2 $ vdsat near 0.17 v at 60 ua
 
 * zn side
-xpreplica_zn pmid_zn gpn vdd vdd sg13_hv_pmos w=6u l=0.5u $ copy of the on output pmos, 40 ua
-xnreplica_zn nmid_zn gnn vss vss sg13_hv_nmos w=2u l=0.5u $ copy of the on output nmos, 40 ua
+xpreplica_zn pmid_zn gpn vdd vdd sg13_hv_pmos w=14u l=1u ng=2 $ copy of the on output pmos, 40 ua
+xnreplica_zn nmid_zn gnn vss vss sg13_hv_nmos w=5u l=1u $ copy of the on output nmos, 40 ua
 xsource_zn pmid_zn pbias vdd vdd sg13_hv_pmos w=12.8u l=2u ng=2 $ 1.6 pbias units, 16 ua
 xsink_zn nmid_zn sinkgate vss vss sg13_hv_nmos w=16u l=1u ng=8 $ eight diodes, 20 ua at balance
 xpcascode_zn zn pcascode pmid_zn pmid_zn sg13_hv_pmos w=24u l=0.5u ng=2 $ density of plower, 60 ua
