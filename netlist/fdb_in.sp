@@ -47,17 +47,17 @@ xshift_cap ncascode_filtered vss cap_cmim w=36.4u l=36.4u $ 2 pf
 
 * quiet loads
 * Each gate node takes its current from a degenerated source whose gate is set by a scaled
-* replica. cmc steers the replica, so the noise of the steering devices is common mode and the
-* loop still moves the whole node current.
-xsource_p stack_p source_gate load_p vdd sg13_hv_pmos w=72u l=0.5u ng=18 $ eighteen replica fingers, 180 ua
+* replica. cmc steers a quarter of the replica current, so the noise of the steering devices is
+* common mode and the loop moves the node current by up to 6 %, three times the spread it must span.
+xsource_p stack_p source_gate load_p vdd sg13_hv_pmos w=72u l=0.5u ng=18 $ nine times the replica, 180 ua
 xsource_n stack_n source_gate load_n vdd sg13_hv_pmos w=72u l=0.5u ng=18 $ same as source_p
 xsource_deg_p vdd load_p vss rppd w=18u l=136u $ 1.9 kohm, 0.35 v drop, noise near 4kt/r
 xsource_deg_n vdd load_n vss rppd w=18u l=136u $ same as source_deg_p
 xsource_cascode_p gpp load_cascode stack_p vdd sg13_hv_pmos w=96u l=0.5u ng=12 $ gate node impedance for a buffer gain within 0.3 %
 xsource_cascode_n gpn load_cascode stack_n vdd sg13_hv_pmos w=96u l=0.5u ng=12 $ same as source_cascode_p
-xsource_ref source_gate source_gate load_ref vdd sg13_hv_pmos w=4u l=0.5u $ one finger of source_p
-xsource_ref_deg vdd load_ref vss rppd w=1u l=136u $ eighteen times source_deg_p
-xsource_ref_feed source_gate nbias vss vss sg13_hv_nmos w=2u l=2u $ half nbias unit, 5 ua
+xsource_ref source_gate source_gate load_ref vdd sg13_hv_pmos w=8u l=0.5u ng=2 $ two fingers of source_p, 20 ua
+xsource_ref_deg vdd load_ref vss rppd w=2u l=136u $ nine times source_deg_p, keeps the gate pole above 20 mhz
+xsource_ref_feed source_gate nbias vss vss sg13_hv_nmos w=6u l=2u $ one and a half nbias units, 15 ua
 xsteer_sink source_gate steer vss vss sg13_hv_nmos w=2u l=2u $ copies the steer unit, 5 ua at balance
 xsteer_diode steer steer vss vss sg13_hv_nmos w=2u l=2u $ mirror input
 xsteer_unit steer cmc vdd vdd sg13_hv_pmos w=1u l=0.5u $ half cmo unit, 5 ua at balance
