@@ -5,24 +5,24 @@
 * common mode and never reaches the differential path.
 xinput_p drain_p ip source_ip vss sg13_hv_nmos w=128u l=1u ng=8 $ moderate inversion, narrower than 192u to keep the y pin under 0.3 pf
 xinput_n drain_n in source_in vss sg13_hv_nmos w=128u l=1u ng=8 $ same as input_p
-xdegen_ip source_ip tail_input vss rppd w=4u l=13.3u $ 0.87 kohm half, 95 % steering at 0.36 v at ss -40 c
-xdegen_in source_in tail_input vss rppd w=4u l=13.3u $ same as degen_ip
-xtail_input tail_input tail_cascode sink_input vss sg13_hv_nmos w=256u l=1u ng=32 $ cascode, the input common mode moves the tail
-xsink_input sink_input tail_gate vss vss sg13_hv_nmos w=256u l=1u ng=32 $ 160 ua at vdsat near 0.12 v
+xdegen_ip source_ip tail_input vss rppd w=4u l=15.3u $ 1.0 kohm half, the 140 ua tail keeps the range of 0.87 kohm at 160 ua
+xdegen_in source_in tail_input vss rppd w=4u l=15.3u $ same as degen_ip
+xtail_input tail_input tail_cascode sink_input vss sg13_hv_nmos w=224u l=1u ng=28 $ cascode, the input common mode moves the tail
+xsink_input sink_input tail_gate vss vss sg13_hv_nmos w=224u l=1u ng=28 $ 140 ua at vdsat near 0.12 v, within the iq row
 
 * feedback pair
 xfeedback_p drain_p on source_fp vss sg13_hv_nmos w=128u l=1u ng=8 $ matches the input pair
 xfeedback_n drain_n op source_fn vss sg13_hv_nmos w=128u l=1u ng=8 $ matches the input pair
-xdegen_fp source_fp tail_feedback vss rppd w=4u l=13.3u $ matches degen_ip
-xdegen_fn source_fn tail_feedback vss rppd w=4u l=13.3u $ matches degen_ip
-xtail_feedback tail_feedback tail_cascode sink_feedback vss sg13_hv_nmos w=256u l=1u ng=32 $ matches tail_input
-xsink_feedback sink_feedback tail_gate vss vss sg13_hv_nmos w=256u l=1u ng=32 $ matches sink_input
+xdegen_fp source_fp tail_feedback vss rppd w=4u l=15.3u $ matches degen_ip
+xdegen_fn source_fn tail_feedback vss rppd w=4u l=15.3u $ matches degen_ip
+xtail_feedback tail_feedback tail_cascode sink_feedback vss sg13_hv_nmos w=224u l=1u ng=28 $ matches tail_input
+xsink_feedback sink_feedback tail_gate vss vss sg13_hv_nmos w=224u l=1u ng=28 $ matches sink_input
 
 * tail bias
 * A wide-swing mirror, so the sinks copy the reference at the same 0.2 v drain voltage.
 xtail_feed tail_gate pbias vdd vdd sg13_hv_pmos w=4u l=2u $ half pbias unit, 5 ua
-xtail_ref_cascode tail_gate tail_cascode tail_ref vss sg13_hv_nmos w=8u l=1u $ one 32nd of the tail cascode
-xtail_ref tail_ref tail_gate vss vss sg13_hv_nmos w=8u l=1u $ one 32nd of the sink
+xtail_ref_cascode tail_gate tail_cascode tail_ref vss sg13_hv_nmos w=8u l=1u $ one 28th of the tail cascode
+xtail_ref tail_ref tail_gate vss vss sg13_hv_nmos w=8u l=1u $ one 28th of the sink
 xcascode_feed tail_cascode pbias vdd vdd sg13_hv_pmos w=4u l=2u $ half pbias unit, 5 ua
 xcascode_diode tail_cascode tail_cascode cascode_base vss sg13_hv_nmos w=8u l=1u $ cascode density
 xcascode_base cascode_base vss vss rppd w=0.5u l=78.6u $ 40 kohm, 0.2 v under the cascode
@@ -49,14 +49,14 @@ xshift_cap ncascode_filtered vss cap_cmim w=36.4u l=36.4u $ 2 pf
 * Each gate node takes its current from a degenerated source whose gate is set by a scaled
 * replica. cmc steers a quarter of the replica current, so the noise of the steering devices is
 * common mode and the loop moves the node current by up to 6 %, three times the spread it must span.
-xsource_p stack_p source_gate load_p vdd sg13_hv_pmos w=72u l=0.5u ng=18 $ nine times the replica, 180 ua
-xsource_n stack_n source_gate load_n vdd sg13_hv_pmos w=72u l=0.5u ng=18 $ same as source_p
-xsource_deg_p vdd load_p vss rppd w=18u l=136u $ 1.9 kohm, 0.35 v drop, noise near 4kt/r
-xsource_deg_n vdd load_n vss rppd w=18u l=136u $ same as source_deg_p
+xsource_p stack_p source_gate load_p vdd sg13_hv_pmos w=64u l=0.5u ng=16 $ eight times the replica, 160 ua
+xsource_n stack_n source_gate load_n vdd sg13_hv_pmos w=64u l=0.5u ng=16 $ same as source_p
+xsource_deg_p vdd load_p vss rppd w=16u l=136u $ 2.1 kohm, 0.34 v drop, noise near 4kt/r
+xsource_deg_n vdd load_n vss rppd w=16u l=136u $ same as source_deg_p
 xsource_cascode_p gpp load_cascode stack_p vdd sg13_hv_pmos w=96u l=0.5u ng=12 $ gate node impedance for a buffer gain within 0.3 %
 xsource_cascode_n gpn load_cascode stack_n vdd sg13_hv_pmos w=96u l=0.5u ng=12 $ same as source_cascode_p
 xsource_ref source_gate source_gate load_ref vdd sg13_hv_pmos w=8u l=0.5u ng=2 $ two fingers of source_p, 20 ua
-xsource_ref_deg vdd load_ref vss rppd w=2u l=136u $ nine times source_deg_p, keeps the gate pole above 20 mhz
+xsource_ref_deg vdd load_ref vss rppd w=2u l=136u $ eight times source_deg_p, keeps the gate pole above 20 mhz
 xsource_ref_feed source_gate nbias vss vss sg13_hv_nmos w=6u l=2u $ one and a half nbias units, 15 ua
 xsteer_sink source_gate steer vss vss sg13_hv_nmos w=2u l=2u $ copies the steer unit, 5 ua at balance
 xsteer_diode steer steer vss vss sg13_hv_nmos w=2u l=2u $ mirror input

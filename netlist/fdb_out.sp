@@ -3,21 +3,21 @@
 * input pair
 xinput_p drain_p ip tail_ip vss sg13_hv_nmos w=192u l=1u ng=16 $ moderate inversion, source 0.48 V at ss, -40 C and 2.7 V
 xinput_n drain_n in tail_in vss sg13_hv_nmos w=192u l=1u ng=16 $ same as input_p
-xdegen_ip tail_ip mid_input vss rppd w=2u l=41u $ 5.3 kohm, half of the range resistor
-xdegen_in mid_input tail_in vss rppd w=2u l=41u $ same as degen_ip
-xsink_ip tail_ip nbias vss vss sg13_hv_nmos w=26u l=2u ng=6 $ six and a half nbias units, 65 uA
-xsink_in tail_in nbias vss vss sg13_hv_nmos w=26u l=2u ng=6 $ same as sink_ip
+xdegen_ip tail_ip mid_input vss rppd w=2u l=44.4u $ 5.7 kohm, half of the range resistor at 60 uA
+xdegen_in mid_input tail_in vss rppd w=2u l=44.4u $ same as degen_ip
+xsink_ip tail_ip nbias vss vss sg13_hv_nmos w=24u l=2u ng=6 $ six nbias units, 60 uA, within the iq row
+xsink_in tail_in nbias vss vss sg13_hv_nmos w=24u l=2u ng=6 $ same as sink_ip
 
 * feedback pair
 xfeedback_p drain_p on tail_on vss sg13_hv_nmos w=192u l=1u ng=16 $ matches the input pair
 xfeedback_n drain_n op tail_op vss sg13_hv_nmos w=192u l=1u ng=16 $ matches the input pair
-xdegen_op tail_op mid_feedback vss rppd w=2u l=41u $ matches degen_ip
-xdegen_on mid_feedback tail_on vss rppd w=2u l=41u $ matches degen_ip
-xsink_op tail_op nbias vss vss sg13_hv_nmos w=26u l=2u ng=6 $ matches sink_ip
-xsink_on tail_on nbias vss vss sg13_hv_nmos w=26u l=2u ng=6 $ matches sink_ip
+xdegen_op tail_op mid_feedback vss rppd w=2u l=44.4u $ matches degen_ip
+xdegen_on mid_feedback tail_on vss rppd w=2u l=44.4u $ matches degen_ip
+xsink_op tail_op nbias vss vss sg13_hv_nmos w=24u l=2u ng=6 $ matches sink_ip
+xsink_on tail_on nbias vss vss sg13_hv_nmos w=24u l=2u ng=6 $ matches sink_ip
 
 * pair cascodes
-xcascode_p gpp ncascode drain_p vss sg13_hv_nmos w=52u l=1u ng=4 $ vdsat 0.27 V at 130 uA, ss and 125 C
+xcascode_p gpp ncascode drain_p vss sg13_hv_nmos w=52u l=1u ng=4 $ vdsat 0.27 V at 120 uA, ss and 125 C
 xcascode_n gpn ncascode drain_n vss sg13_hv_nmos w=52u l=1u ng=4 $ same as cascode_p
 
 * cascode gate
@@ -32,10 +32,10 @@ xcascode_lower cascode_level vss vss rppd w=0.5u l=167u $ 85 kohm
 * gate-node loads
 xload_p gpp loadgate loadsource_p vdd sg13_hv_pmos w=48u l=2u ng=6 $ 60 uA, six replicas
 xload_degen_p vdd loadsource_p vss rppd w=2u l=32u $ 4.2 kohm, 0.25 V
-xcontrol_p gpp cmc vdd vdd sg13_hv_pmos w=18u l=0.5u ng=9 $ nine cmo units, 90 uA at balance
+xcontrol_p gpp cmc vdd vdd sg13_hv_pmos w=16u l=0.5u ng=8 $ eight cmo units, 80 uA at balance
 xload_n gpn loadgate loadsource_n vdd sg13_hv_pmos w=48u l=2u ng=6 $ same as load_p
 xload_degen_n vdd loadsource_n vss rppd w=2u l=32u $ same as load_degen_p
-xcontrol_n gpn cmc vdd vdd sg13_hv_pmos w=18u l=0.5u ng=9 $ same as control_p
+xcontrol_n gpn cmc vdd vdd sg13_hv_pmos w=16u l=0.5u ng=8 $ same as control_p
 
 * load gate
 xreplica_degen vdd replica_source vss rppd w=2u l=192u $ six times load_degen
