@@ -7,8 +7,8 @@ xuvlo vdd vss enable enable_b uvlo
 xbias vdd vss nbias pbias abn abp enable enable_b bias
 xfdb1 ip in op on cmxi g1pp g1np g1pn g1nn vdd vss nbias pbias abn abp fdb_in
 xmirror g1pp g1np g1pn g1nn zp zn cmzi vdd vss nbias pbias xzmirror
-xczp zp vss cap_cmim w=44.6u l=44.6u
-xczn zn vss cap_cmim w=44.6u l=44.6u
+xczp zp vss cap_cmim w=51.6u l=51.6u
+xczn zn vss cap_cmim w=51.6u l=51.6u
 xcmx op on vcm cmxi vdd vss nbias pbias cmfb
 xcmz zp zn vcm cmzi vdd vss nbias pbias cmfb
 .ends bufin_alone
@@ -25,7 +25,7 @@ xcmo op on vcm cmoi vdd vss nbias pbias cmfb
 .subckt bufin_load xp xn vcm vss
 xrfp xp vcm vss rppd w=4u l=18.25u
 xrfn xn vcm vss rppd w=4u l=18.25u
-xrg xp xn vss rppd w=2u l=78.3u
+xrg xp xn vss rppd w=2u l=50.3u
 .ends bufin_load
 
 * loads of op-amp 2's output buffer: rf and rg, c1 into the section's input network, riso and
@@ -33,13 +33,13 @@ xrg xp xn vss rppd w=2u l=78.3u
 .subckt bufout_load op on vcm vss
 xrfp op xp vss rppd w=4u l=18.25u
 xrfn on xn vss rppd w=4u l=18.25u
-xrg xp xn vss rppd w=4u l=35u
+xrg xp xn vss rppd w=4u l=42u
 xc1p op ap cap_cmim w=70.66u l=70.66u
 xc1n on an cap_cmim w=70.66u l=70.66u
-xrap ap vcm vss rppd w=2u l=34.2u
-xran an vcm vss rppd w=2u l=34.2u
-xrbp ap yp vss rppd w=2u l=34.2u
-xrbn an yn vss rppd w=2u l=34.2u
+xrap ap vcm vss rppd w=2u l=29.35u
+xran an vcm vss rppd w=2u l=29.35u
+xrbp ap yp vss rppd w=2u l=29.35u
+xrbn an yn vss rppd w=2u l=29.35u
 xcgp yp vss cap_cmim w=70.66u l=70.66u
 xcgn yn vss cap_cmim w=70.66u l=70.66u
 xisop op outp vss rppd w=4u l=3.59u

@@ -10,8 +10,8 @@ xmirror g1pp g1np g1pn g1nn zp zn cmzi vdd vss nbias pbias xzmirror
 xfdb2 zp zn op on cmoi g2pp g2np g2pn g2nn vdd vss nbias pbias abn abp fdb_out
 
 * compensation
-xczp zp vss cap_cmim w=44.6u l=44.6u $ 3 pf to vss, loop crossover near 1 / (2 pi rf cz)
-xczn zn vss cap_cmim w=44.6u l=44.6u $ 3 pf
+xczp zp vss cap_cmim w=51.6u l=51.6u $ 4 pf to vss, 53 degrees of differential margin with the new input buffer
+xczn zn vss cap_cmim w=51.6u l=51.6u $ 4 pf
 
 * common-mode loops
 xcmx xp xn vcm cmxo vdd vss nbias pbias cmfb
