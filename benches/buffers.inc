@@ -1,6 +1,14 @@
 * each buffer alone with the parts of the core that bias and load it, named as in fdcfoa_core
 * so that the generated operating-point guesses carry over
 
+* the filter's core is drawn, so the buffers alone are the block schematics
+.include netlist/uvlo.sp
+.include netlist/bias.sp
+.include netlist/fdb_in.sp
+.include netlist/fdb_out.sp
+.include netlist/xzmirror.sp
+.include netlist/cmfb.sp
+
 * input buffer: bias cell, x common-mode loop, and the z replicas with their own loop
 .subckt bufin_alone ip in op on vcm vdd vss
 xuvlo vdd vss enable enable_b uvlo

@@ -1,5 +1,4 @@
 kawlpf buffer step response, alone and inside both op-amps
-.include netlist/fdcfoa_core.sp
 .include netlist/kawlpf.sp
 .include benches/board.inc
 .include benches/nodeset.inc

@@ -1,5 +1,4 @@
 kawlpf input-referred noise
-.include netlist/fdcfoa_core.sp
 .include netlist/fdcfoa.sp
 .include netlist/kawlpf.sp
 .include benches/board.inc

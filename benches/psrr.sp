@@ -1,5 +1,4 @@
 kawlpf supply rejection at 100 khz
-.include netlist/fdcfoa_core.sp
 .include netlist/fdcfoa.sp
 .include netlist/kawlpf.sp
 .include benches/board.inc

@@ -1,5 +1,4 @@
 kawlpf start-up, worst of a 10 us ramp, a 1 ms ramp, a dead start and a start with x and o low
-.include netlist/fdcfoa_core.sp
 .include netlist/kawlpf.sp
 .include benches/board.inc
 .include benches/nodeset.inc

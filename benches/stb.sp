@@ -1,5 +1,4 @@
 kawlpf loop stability, tian probes in every loop of both op-amps
-.include netlist/fdcfoa_core.sp
 .include netlist/kawlpf.sp
 .include benches/board.inc
 .include benches/nodeset.inc

@@ -1,5 +1,4 @@
 kawlpf distortion at 1 vpp differential output, 1 mhz
-.include netlist/fdcfoa_core.sp
 .include netlist/fdcfoa.sp
 .include netlist/kawlpf.sp
 .include benches/board.inc
@@ -12,8 +11,8 @@ vdd vdd 0 dc {vdd}
 .control
 set num_threads=1
 save outp outn
-save xdut.xa2.xcore.xfdb2.tail_ip xdut.xa2.xcore.xfdb2.tail_in
-save xdut.xa2.xcore.xfdb2.tail_op xdut.xa2.xcore.xfdb2.tail_on
+save xdut.xa2.xcore.xfdb2_tail_ip xdut.xa2.xcore.xfdb2_tail_in
+save xdut.xa2.xcore.xfdb2_tail_op xdut.xa2.xcore.xfdb2_tail_on
 
 * scale the input for exactly 0.5 v differential output amplitude
 ac lin 1 1meg 1meg
@@ -37,7 +36,7 @@ let lowest = 1e3
 let found = 0
 foreach side ip in op on
   let tail_min = -1
-  meas tran tail_min min v(xdut.xa2.xcore.xfdb2.tail_{$side}) from=3u to=4u
+  meas tran tail_min min v(xdut.xa2.xcore.xfdb2_tail_{$side}) from=3u to=4u
   if tail_min gt -0.5
     let found = found + 1
     if tail_min lt lowest

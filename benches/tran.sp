@@ -1,5 +1,4 @@
 kawlpf two-tone transient, 1 mhz passband and 10 mhz stopband
-.include netlist/fdcfoa_core.sp
 .include netlist/fdcfoa.sp
 .include netlist/kawlpf.sp
 .include benches/board.inc
