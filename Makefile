@@ -41,9 +41,9 @@ CORNERS := tt slow_hot slow_cold fast_cold
 supply: | $(VENV)/bin/python
 	@mkdir -p build/supply
 	@set -o pipefail; for corner in $(CORNERS); do \
-		$(SIGNOFF) sim benches/sweeps.toml supply --corner $$corner --at vdd=$(SUPPLIES) \
+		$(SIGNOFF) sim benches/supply.toml supply --corner $$corner --at vdd=$(SUPPLIES) \
 			2>&1 | tee build/supply/$$corner.log || exit 1; \
-		cp build/signoff/sweeps.sim.supply/spec/values.csv build/supply/$$corner.csv; \
+		cp build/signoff/supply.sim.supply/spec/values.csv build/supply/$$corner.csv; \
 		$(SIGNOFF) sim benches/band.toml supply_band --corner $$corner --at vdd=$(SUPPLIES) \
 			2>&1 | tee build/supply/band_$$corner.log || exit 1; \
 		cp build/signoff/band.sim.supply_band/spec/values.csv build/supply/band_$$corner.csv; \
@@ -53,7 +53,7 @@ supply: | $(VENV)/bin/python
 # build/crossings
 CROSSINGS := ss_cold_3v6 ff_hot_2v7 ss_bcs ff_wcs
 CROSSING_BENCHES := ac fdbcm fdbstep stb iq noise
-crossings: | $(VENV)/bin/python
+crossings: layout | $(VENV)/bin/python
 	@mkdir -p build/crossings
 	@set -o pipefail; for bench in $(CROSSING_BENCHES); do \
 		for corner in $(CROSSINGS); do \
