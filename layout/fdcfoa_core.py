@@ -41,15 +41,18 @@ ROWS = [
     ("mirror_n", "nmos", ["xmirror", "xcmz"]),
     ("mirror_r", "res", ["xmirror", "xcmz"]),
     ("in_int", "cap", []),
+    ("in_load_r", "res", []),
     ("in_p", "pmos", ["xfdb1", "xcmx"]),
     ("in_c", "cap", ["xfdb1", "xcmx"]),
     ("in_n", "nmos", ["xfdb1", "xcmx"]),
+    ("in_tails", "nmos", []),
     ("in_pairs_a", "nmos", []),
     ("in_pairs_b", "nmos", []),
     ("in_r", "res", ["xfdb1", "xcmx"]),
     ("out_r", "res", ["xfdb2", "xcmo"]),
     ("out_pairs_a", "nmos", []),
     ("out_pairs_b", "nmos", []),
+    ("out_tails", "nmos", []),
     ("out_n", "nmos", ["xfdb2", "xcmo"]),
     ("out_c", "cap", ["xfdb2", "xcmo"]),
     ("out_p", "pmos", ["xfdb2", "xcmo"]),
@@ -66,6 +69,26 @@ def degeneration(block):
         sources = {p.pins["s"] for p in devices if pairs(block)(p, devices)}
         return d.block == block and d.kind == "res" and bool(sources & {d.pins["a"], d.pins["b"]})
     return select
+
+
+def tails(block):
+    """The nmos below each pair: sinks and their cascodes, down from the pair sources and the degeneration."""
+    found = {}
+
+    def select(d, devices):
+        if id(devices) not in found:
+            chain = [m for m in devices if m.block == block and m.kind == "nmos" and not pairs(block)(m, devices)]
+            nets = {p.pins["s"] for p in devices if pairs(block)(p, devices)}
+            nets |= {r.pins[t] for r in devices if degeneration(block)(r, devices) for t in ("a", "b")}
+            while more := {m.pins["s"] for m in chain if m.pins["d"] in nets} - nets - {"vss"}:
+                nets |= more
+            found[id(devices)] = {m.path for m in chain if m.pins["d"] in nets}
+        return d.path in found[id(devices)]
+    return select
+
+
+def followers(block):
+    return lambda d, _: d.block == block and d.kind == "pmos" and d.local["g"] in ("sp", "sn", "vcm")
 
 
 def loads(block):
@@ -92,15 +115,24 @@ GROUPS = [
     ("edge caps", {"cap": ["edge"]}, "paired", False,
      lambda d, _: d.kind == "cap" and (d.block == "" or d.block == "xbias")),
     ("x loop integrator", {"cap": ["in_int"]}, "paired", False, integrator("xcmx")),
+    ("input decoupling", {"cap": ["in_int"]}, "paired", False,
+     lambda d, _: d.block == "xfdb1" and d.kind == "cap" and d.params["w"] * d.params["l"] > MIM_AREA),
     ("z loop integrator", {"cap": ["mirror_int"]}, "paired", False, integrator("xcmz")),
     ("o loop integrator", {"cap": ["out_int"]}, "paired", False, integrator("xcmo")),
     ("input pairs", {"nmos": ["in_pairs_a", "in_pairs_b"]}, "centroid", True, pairs("xfdb1")),
-    ("input degeneration", {"res": ["in_r"]}, "interleaved", False, degeneration("xfdb1")),
+    ("input degeneration", {"res": ["in_r"]}, "mirrored", False, degeneration("xfdb1")),
+    ("input tails", {"nmos": ["in_tails"]}, "mirrored", False, tails("xfdb1")),
     ("input loads", {"pmos": ["in_p"]}, "paired", True, loads("xfdb1")),
+    ("input load resistors", {"res": ["in_load_r"]}, "paired", False,
+     lambda d, _: d.block == "xfdb1" and d.kind == "res" and "vdd" in (d.pins["a"], d.pins["b"])),
     ("outputs and z replicas", {"pmos": ["in_p"], "nmos": ["in_n"]}, "by gate", False, outputs("xfdb1", "xmirror")),
     ("output pairs", {"nmos": ["out_pairs_a", "out_pairs_b"]}, "centroid", True, pairs("xfdb2")),
-    ("output degeneration", {"res": ["out_r"]}, "interleaved", False, degeneration("xfdb2")),
+    ("output degeneration", {"res": ["out_r"]}, "mirrored", False, degeneration("xfdb2")),
+    ("output tails", {"nmos": ["out_tails"]}, "mirrored", False, tails("xfdb2")),
     ("output loads", {"pmos": ["out_p"]}, "paired", True, loads("xfdb2")),
+    ("x loop followers", {"pmos": ["in_p"]}, "centred", False, followers("xcmx")),
+    ("z loop followers", {"pmos": ["mirror_p"]}, "centred", False, followers("xcmz")),
+    ("o loop followers", {"pmos": ["out_p"]}, "centred", False, followers("xcmo")),
     ("threshold pair", {"hbt": ["threshold_q"]}, "interleaved", False, lambda d, _: d.kind == "hbt"),
     ("threshold resistors", {"res": ["threshold_r"]}, "interleaved", False,
      lambda d, _: d.block == "xuvlo" and d.kind == "res"),
@@ -118,7 +150,9 @@ PCELLS = {"nmos": "nmosHV", "pmos": "pmosHV", "res": "rppd", "cap": "cmim", "hbt
 
 STRIPE = 50.0      # longest rppd stripe; longer resistors are folded, or cut in series
 SHARE = 100.0      # length of an rppd unit in an interleaved group
-WIDEST = 10.0      # widest mos finger drawn
+WIDEST = 20.0      # widest mos finger drawn, since every finger is one extracted device
+MIM_AREA = 5625.0  # largest cap_cmim (MIM.g); larger ones are drawn as equal units in parallel
+GRID = 0.005
 STRIPE_SPACE = 0.18
 # The rppd model counts each bend as 2/1.85 (w + 0.006 um) + ps of length, while LVS reads the
 # centre line (2 w + ps a bend). Folds are drawn to simulate exactly the schematic's resistance, and
@@ -270,15 +304,24 @@ def split(device, count):
     if device.mos:
         units, drawn = fingers(device, count)
         shares = [drawn // units + (k < drawn % units) for k in range(units)]
-        return [Unit(device.kind, {"w": p["w"] * share / drawn, "l": p["l"], "ng": share},
+        finger = round(p["w"] / drawn / GRID) * GRID
+        return [Unit(device.kind, {"w": finger * share, "l": p["l"], "ng": share},
                      {"g": device.pins["g"], "s": device.pins["s"], "d": device.pins["d"]}, device.body, device)
                 for share in shares]
     if device.kind == "hbt":
         return [Unit("hbt", {"Nx": p.get("nx", 1)}, {t: device.pins[t] for t in ("collector", "base", "emitter")},
                      owner=device)]
     if device.kind == "cap":
-        return [Unit("cap", {"w": p["w"], "l": p["l"]}, {"top": device.pins["top"], "bottom": device.pins["bottom"]},
-                     owner=device)]
+        units = math.ceil(p["w"] * p["l"] / MIM_AREA - 1e-9)
+        size = {"w": p["w"], "l": round(p["l"] / units / GRID) * GRID}
+        return [Unit("cap", size, {"top": device.pins["top"], "bottom": device.pins["bottom"]}, owner=device)
+                for _ in range(units)]
+
+    # a short rppd is cut along its width instead, so the pieces add no contact resistance
+    narrow = p["w"] / count
+    if count > 1 and p["l"] <= STRIPE and narrow >= 1.0 and abs(narrow / GRID - round(narrow / GRID)) < 1e-6:
+        return [Unit("res", {"w": narrow, "l": p["l"], "b": 0}, {"first": device.pins["a"], "last": device.pins["b"]},
+                     owner=device) for _ in range(count)]
     per_unit, stripes = folding(p["l"], p["w"], count)
     pieces = count * per_unit
     stripe = (p["l"] / pieces - (stripes - 1) * (BEND_MODEL * (p["w"] + 0.006) + STRIPE_SPACE)) / stripes
@@ -310,6 +353,23 @@ def arrange(devices, arrangement, rows, dummies):
             result = {rows[0]: first, rows[1]: [units[d.path][1] for d in reversed(members)]}
         else:
             result = {rows[0]: first, rows[1]: []}
+    elif arrangement == "mirrored":
+        # devices on one gate (all resistors together) as A B C C B A
+        sets = {}
+        for d in devices:
+            sets.setdefault(d.local["g"] if d.mos else "", []).append(d)
+        order = []
+        for members in sets.values():
+            units = [split(d, 2) for d in members]
+            for k in range(max(map(len, units))):
+                order += [u[k] for u in (units if k % 2 == 0 else units[::-1]) if k < len(u)]
+        result = {rows[0]: order}
+    elif arrangement == "centred":
+        # partners on either side of the others
+        outer = [d for d in devices if partner(d, devices) is not None]
+        inner = [d for d in devices if d not in outer]
+        order = outer[:1] + inner + outer[1:]
+        result = {rows[0]: [u for d in order for u in split(d, 1)]}
     else:
         order, done = [], set()
         for d in devices:
@@ -434,7 +494,7 @@ def draw_mos(drawing, unit, x, y):
     pins.append((unit.nets["s"], sources[0], oy + height + 0.42))
 
     # drains
-    middle = oy + height / 2
+    middle = oy + round(height / 2 / GRID) * GRID
     for d in drains:
         drawing.via("m1", d, middle)
     drawing.box("m2", drains[0] - 0.15, middle - 0.15, drains[-1] + 0.15, middle + 0.15)
