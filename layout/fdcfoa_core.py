@@ -30,16 +30,19 @@ SUPPLIES = ("vdd", "vss")
 # rows from the top edge down: name, kind, blocks whose other devices of that kind go there
 ROWS = [
     ("edge", "cap", [""]),
-    ("bias_p", "pmos", ["xbias", "xuvlo"]),
-    ("bias_n", "nmos", ["xbias", "xuvlo"]),
-    ("bias_r", "res", ["xbias"]),
-    ("threshold_r", "res", ["xuvlo"]),
-    ("threshold_q", "hbt", ["xuvlo"]),
     ("mirror_int", "cap", []),
-    ("mirror_p", "pmos", ["xmirror", "xcmz"]),
-    ("mirror_c", "cap", ["xmirror", "xcmz"]),
-    ("mirror_n", "nmos", ["xmirror", "xcmz"]),
     ("mirror_r", "res", ["xmirror", "xcmz"]),
+    ("mirror_c", "cap", ["xmirror", "xcmz"]),
+    ("mirror_p", "pmos", ["xmirror", "xcmz"]),
+    ("mirror_n", "nmos", ["xmirror", "xcmz"]),
+    ("out_pairs_a", "nmos", []),
+    ("out_pairs_b", "nmos", []),
+    ("out_r", "res", ["xfdb2", "xcmo"]),
+    ("out_tails", "nmos", []),
+    ("out_n", "nmos", ["xfdb2", "xcmo"]),
+    ("out_c", "cap", ["xfdb2", "xcmo"]),
+    ("out_p", "pmos", ["xfdb2", "xcmo"]),
+    ("out_int", "cap", []),
     ("in_int", "cap", []),
     ("in_load_r", "res", []),
     ("in_p", "pmos", ["xfdb1", "xcmx"]),
@@ -49,14 +52,11 @@ ROWS = [
     ("in_pairs_a", "nmos", []),
     ("in_pairs_b", "nmos", []),
     ("in_r", "res", ["xfdb1", "xcmx"]),
-    ("out_r", "res", ["xfdb2", "xcmo"]),
-    ("out_pairs_a", "nmos", []),
-    ("out_pairs_b", "nmos", []),
-    ("out_tails", "nmos", []),
-    ("out_n", "nmos", ["xfdb2", "xcmo"]),
-    ("out_c", "cap", ["xfdb2", "xcmo"]),
-    ("out_p", "pmos", ["xfdb2", "xcmo"]),
-    ("out_int", "cap", []),
+    ("bias_p", "pmos", ["xbias", "xuvlo"]),
+    ("bias_n", "nmos", ["xbias", "xuvlo"]),
+    ("bias_r", "res", ["xbias"]),
+    ("threshold_r", "res", ["xuvlo"]),
+    ("threshold_q", "hbt", ["xuvlo"]),
 ]
 
 
@@ -159,7 +159,7 @@ STRIPE_SPACE = 0.18
 # only while the longer centre line stays within LVS_SHARE of it.
 BEND_MODEL = 2 / 1.85
 LVS_SHARE = 0.008
-PITCH = 0.8        # metal3 tracks and metal4 spines, apart to cut coupling
+PITCH = 1.6        # metal3 tracks and metal4 spines, apart to cut coupling
 TAP = {"nmos": 0.8, "pmos": 1.0}
 GATE = 0.45        # gate line left of the active
 CLEAR = 1.2        # taps to devices
