@@ -44,10 +44,10 @@ xrfn on xn vss rppd w=4u l=18.25u
 xrg xp xn vss rppd w=4u l=42u
 xc1p op ap cap_cmim w=70.66u l=70.66u
 xc1n on an cap_cmim w=70.66u l=70.66u
-xrap ap vcm vss rppd w=2u l=29.35u
-xran an vcm vss rppd w=2u l=29.35u
-xrbp ap yp vss rppd w=2u l=29.35u
-xrbn an yn vss rppd w=2u l=29.35u
+xrap ap vcm vss rppd w=2u l=29.57u
+xran an vcm vss rppd w=2u l=29.57u
+xrbp ap yp vss rppd w=2u l=29.57u
+xrbn an yn vss rppd w=2u l=29.57u
 xcgp yp vss cap_cmim w=70.66u l=70.66u
 xcgn yn vss cap_cmim w=70.66u l=70.66u
 xisop op outp vss rppd w=4u l=3.59u

@@ -1,7 +1,8 @@
 kawlpf core stability, tian probes in the three common-mode loops of one fdcfoa_core wired as op-amp 2
 .include netlist/fdcfoa_core.sp
 vdd vdd 0 dc {vdd}
-.option method=gear reltol=1e-4
+* klu: on the extracted core at 125 c the default solver needs over 15 minutes to find the operating point, klu about one
+.option method=gear reltol=1e-4 klu
 
 * mid-rail reference, as on the board
 rvcmtop vdd vcm 20k
@@ -11,10 +12,10 @@ cvcm vcm 0 20p
 * section 2 of kawlpf, fed from a quiet section 1 held at vcm
 vo1p o1p vcm dc 0
 vo1n o1n vcm dc 0
-xr2ap o1p a2p 0 rppd w=2u l=29.35u
-xr2an o1n a2n 0 rppd w=2u l=29.35u
-xr2bp a2p y2p 0 rppd w=2u l=29.35u
-xr2bn a2n y2n 0 rppd w=2u l=29.35u
+xr2ap o1p a2p 0 rppd w=2u l=29.57u
+xr2an o1n a2n 0 rppd w=2u l=29.57u
+xr2bp a2p y2p 0 rppd w=2u l=29.57u
+xr2bn a2n y2n 0 rppd w=2u l=29.57u
 xc2p a2p o2p cap_cmim w=70.66u l=70.66u
 xc2n a2n o2n cap_cmim w=70.66u l=70.66u
 xcg2p y2p 0 cap_cmim w=70.66u l=70.66u
@@ -41,7 +42,11 @@ cadcn adcn 0 3p
 
 * the core, with a probe in each joined pin pair: a 0 v source from the driving side
 * to the loaded side, and a current into the driving side
+* the core sits one level down, as in the filter, so that its guesses carry the extracted names
+.subckt stage y2p y2n x2p x2n z2p z2n o2p o2n vcm vdd cmxd cmxl cmzd cmzl cmod cmol
 xcore y2p y2n x2p x2n z2p z2n o2p o2n vcm vdd 0 cmxd cmxl cmzd cmzl cmod cmol fdcfoa_core
+.ends stage
+xstage y2p y2n x2p x2n z2p z2n o2p o2n vcm vdd cmxd cmxl cmzd cmzl cmod cmol stage
 vpcmx cmxd cmxl dc 0 ac 0
 ipcmx 0 cmxd dc 0 ac 0
 vpcmz cmzd cmzl dc 0 ac 0

@@ -1,7 +1,8 @@
 kawlpf buffer common-mode gain, input common mode to output common mode
 .include benches/buffers.inc
 .include benches/nodeset_buffer.inc
-.option method=gear reltol=1e-4
+* klu: on the extracted core at 125 c the default solver needs over 15 minutes to find the operating point, klu about one
+.option method=gear reltol=1e-4 klu
 vdd vdd 0 dc {vdd}
 rvcmtop vdd vcm 20k
 rvcmbot vcm 0 20k

@@ -2,10 +2,12 @@ kawlpf buffer step response, alone and inside both op-amps
 .include netlist/kawlpf.sp
 .include benches/board.inc
 .include benches/nodeset.inc
+.include build/benches/junction_nodeset.inc
 .include benches/nodeset_joined.inc
 .include benches/nodeset_buffer.inc
 vdd vdd 0 dc {vdd}
-.option method=gear reltol=1e-4
+* klu: on the extracted core at 125 c the default solver needs over 15 minutes to find the operating point, klu about one
+.option method=gear reltol=1e-4 klu
 
 * the op-amp as in fdcfoa.sp, with z held at vcm by the testbench, so the current feedback
 * loop is open and each buffer's own loop is seen with its real loads and the z replicas;

@@ -3,10 +3,12 @@ kawlpf supply rejection at 100 khz
 .include netlist/kawlpf.sp
 .include benches/board.inc
 .include benches/nodeset.inc
+.include build/benches/junction_nodeset.inc
 .include benches/nodeset_joined.inc
 .param acsupply=1
 vdd vdd 0 dc {vdd} ac {acsupply}
-.option method=gear reltol=1e-4
+* klu: on the extracted core at 125 c the default solver needs over 15 minutes to find the operating point, klu about one
+.option method=gear reltol=1e-4 klu
 
 .control
 set num_threads=1

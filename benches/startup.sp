@@ -2,10 +2,12 @@ kawlpf start-up, worst of a 10 us ramp, a 1 ms ramp, a dead start and a start wi
 .include netlist/kawlpf.sp
 .include benches/board.inc
 .include benches/nodeset.inc
+.include build/benches/junction_nodeset.inc
 .include benches/nodeset_joined.inc
 * a tighter tolerance than the other testbenches: at 1e-4 the 1 ms ramp stopped with a
 * timestep too small near vdd = 1.3 V
-.option method=gear reltol=1e-5
+* klu: on the extracted core at 125 c the default solver needs over 15 minutes to find the operating point, klu about one
+.option method=gear reltol=1e-5 klu
 
 * vdd rises from start to its final value at t = rise
 .param rise=10u start=0

@@ -2,8 +2,10 @@ kawlpf loop stability, tian probes in every loop of both op-amps
 .include netlist/kawlpf.sp
 .include benches/board.inc
 .include benches/nodeset.inc
+.include build/benches/junction_nodeset.inc
 vdd vdd 0 dc {vdd}
-.option method=gear reltol=1e-4
+* klu: on the extracted core at 125 c the default solver needs over 15 minutes to find the operating point, klu about one
+.option method=gear reltol=1e-4 klu
 
 * the op-amp as in fdcfoa.sp, with a probe in each joined pin pair and in each x pin:
 * a 0 v source from the driving side to the loaded side, and a current into the driving side

@@ -25,6 +25,8 @@ FILES = ["bias", "cmfb", "fdb_in", "fdb_out", "xzmirror", "uvlo", CELL]
 GDS = ROOT / "build/gds" / f"{CELL}.gds"
 SCHEMATIC = ROOT / "build/lvs" / f"{CELL}.sp"
 GUESSES = ROOT / "build/benches/corestb_nodeset.inc"
+JUNCTION_GUESSES = ROOT / "build/benches/junction_nodeset.inc"
+JUNCTIONS = {}     # junction net: (end a, end b, share of the way from a)
 SUPPLIES = ("vdd", "vss")
 
 # rows from the top edge down: name, kind, blocks whose other devices of that kind go there
@@ -142,7 +144,7 @@ GROUPS = [
 LAYERS = {"activ": (1, 0), "gatpoly": (5, 0), "cont": (6, 0), "m1": (8, 0), "via1": (19, 0), "m2": (10, 0),
           "via2": (29, 0), "m3": (30, 0), "via3": (49, 0), "m4": (50, 0), "via4": (66, 0), "m5": (67, 0),
           "topvia1": (125, 0), "tm1": (126, 0), "nwell": (31, 0), "psd": (14, 0), "tgo": (44, 0)}
-LABELS = {"m3": (30, 25), "m4": (50, 25)}
+LABELS = {"m1": (8, 25), "m3": (30, 25), "m4": (50, 25)}
 KINDS = {"sg13_hv_nmos": ("nmos", "d g s b"), "sg13_hv_pmos": ("pmos", "d g s b"),
          "rppd": ("res", "a b body"), "cap_cmim": ("cap", "top bottom"),
          "npn13G2": ("hbt", "collector base emitter substrate")}
@@ -298,6 +300,11 @@ def folding(length, width, count):
     return math.ceil(each / STRIPE), 1
 
 
+def junction(device, k):
+    """The net between pieces k and k + 1 of a resistor cut in series, labelled so that it keeps its name."""
+    return f"{device.path.replace('.', '_')}_{k}"
+
+
 def split(device, count):
     """count units of a device: fingers shared out, or an rppd cut in series, each piece folded where it may be."""
     p = device.params
@@ -326,7 +333,8 @@ def split(device, count):
     pieces = count * per_unit
     stripe = (p["l"] / pieces - (stripes - 1) * (BEND_MODEL * (p["w"] + 0.006) + STRIPE_SPACE)) / stripes
     params = {"w": p["w"], "l": round(stripe / 0.005) * 0.005, "b": stripes - 1}
-    nodes = [device.pins["a"]] + [f"{device.path}#{k}" for k in range(1, pieces)] + [device.pins["b"]]
+    nodes = [device.pins["a"]] + [junction(device, k) for k in range(1, pieces)] + [device.pins["b"]]
+    JUNCTIONS.update({junction(device, k): (device.pins["a"], device.pins["b"], k / pieces) for k in range(1, pieces)})
 
     # an odd number of stripes ends at the top, so every second piece is drawn upside down to meet its neighbour
     return [Unit("res", params, {"first": nodes[k], "last": nodes[k + 1]}, owner=device,
@@ -406,6 +414,15 @@ class Drawing:
         self.top = self.target = self.layout.create_cell(CELL)
         self.layers = {name: self.layout.layer(*number) for name, number in LAYERS.items()}
         self.cells = {}
+        self.labels = {}
+
+    def label(self, layer, net, x, y):
+        """A net's name, kept apart for a row until the row has its place in the top cell."""
+        self.labels.setdefault(self.target.cell_index(), []).append((layer, net, x, y))
+
+    def place_labels(self, cell, dx, dy):
+        for layer, net, x, y in self.labels.pop(cell.cell_index(), []):
+            self.top.shapes(self.layout.layer(*LABELS[layer])).insert(db.DText(net, db.DTrans(x + dx, y + dy)))
 
     def box(self, layer, x0, y0, x1, y1):
         self.target.shapes(self.layers[layer]).insert(db.DBox(min(x0, x1), min(y0, y1), max(x0, x1), max(y0, y1)))
@@ -529,6 +546,8 @@ def draw_res(drawing, unit, x, y, joins):
             continue
         px, py = ox + cx, y + cy
         drawing.via("m1", px, py)
+        if unit.nets[end] in JUNCTIONS:
+            drawing.label("m1", unit.nets[end], px, py)
         if side == "top":
             pins.append((unit.nets[end], px, py - 0.15))
         else:
@@ -661,6 +680,7 @@ def draw_row(drawing, row):
                 (left, low, _), (right, high, _) = previous.ends["last"], item.ends["first"]
                 drawing.box("m1", previous.x + 0.85 + left - 0.23, base + min(low, high) - 0.15,
                             x + 0.85 + right + 0.23, base + max(low, high) + 0.15)
+                drawing.label("m1", item.nets["first"], x + 0.85 + right, base + high)
             item.x, previous = x, item
             x += item.width
         row.width = x
@@ -731,6 +751,7 @@ def route(drawing, rows, ports):
         row = rows[index]
         row.y, top = y, y + row.height
         drawing.place(row.cell, 0.0, row.y)
+        drawing.place_labels(row.cell, 0.0, row.y)
         reach = {}
         for net, px, _ in row.pins:
             low, high = reach.get(net, (px, px))
@@ -780,7 +801,8 @@ def route(drawing, rows, ports):
             layer, place = "m3", (min(px for n, px, _ in rows[index].pins if n == net), tracks[index, net][0])
         else:
             sys.exit(f"port {net} reaches no device")
-        drawing.top.shapes(drawing.layout.layer(*LABELS[layer])).insert(db.DText(net, db.DTrans(*place)))
+        drawing.label(layer, net, *place)
+    drawing.place_labels(drawing.top, 0.0, 0.0)
     return width, y
 
 
@@ -800,17 +822,39 @@ def write_schematic():
 
 
 def write_guesses():
-    """The filter's guesses for op-amp 2, renamed for the core alone in the corestb bench.
-
-    Only nets of the core and of its blocks are kept. The nets inside kit devices are named
-    otherwise once the core is extracted, and ngspice stops on a guess for a node that is not there.
-    """
-    pattern = re.compile(r"\.nodeset v\(xdut\.xa2\.xcore\.((?:x\w+\.)?[a-z]\w*)\)=(.*)")
+    """The filter's guesses for op-amp 2 (extracted names), for the core alone in the corestb bench."""
+    pattern = re.compile(r"\.nodeset v\(xdut\.xa2\.xcore\.([a-z][\w.]*)\)=(.*)")
     filter_guesses = (ROOT / "benches/nodeset.inc").read_text().splitlines()
     lines = [line for line in filter_guesses if line.startswith(".param guess_")]
-    lines += [f".nodeset v(xcore.{m[1]})={m[2]}" for m in map(pattern.fullmatch, filter_guesses) if m]
+    lines += [f".nodeset v(xstage.xcore.{m[1]})={m[2]}" for m in map(pattern.fullmatch, filter_guesses) if m]
     GUESSES.parent.mkdir(parents=True, exist_ok=True)
     GUESSES.write_text("* op-amp 2's guesses from benches/nodeset.inc, for corestb\n" + "\n".join(lines) + "\n")
+
+
+def write_junction_guesses():
+    """Guesses for the nets between pieces of a resistor cut in series, on the straight line between its ends.
+
+    The pieces are equal, so the line holds exactly wherever the filter's guesses hold at the ends.
+    """
+    guess = {"vss": (0.0, 0.0), "vdd": (0.0, 1.0)}
+    pattern = re.compile(r"\.nodeset v\(xdut\.xa2\.xcore\.([a-z][\w.]*)\)=\{([-0-9.]+)\+([-0-9.]+)\*vdd\}")
+    for line in (ROOT / "benches/nodeset.inc").read_text().splitlines():
+        match = pattern.fullmatch(line)
+        if match:
+            guess[match[1]] = (float(match[2]), float(match[3]))
+    lines, corestb = ["* generated by layout/fdcfoa_core.py: guesses on the junctions of resistors cut in series"], []
+    for net, (first, last, share) in sorted(JUNCTIONS.items()):
+        ends = [guess.get(end.replace(".", "_")) for end in (first, last)]
+        if None in ends:
+            sys.exit(f"{net}: no guess at an end of its resistor")
+        offset = ends[0][0] + share * (ends[1][0] - ends[0][0])
+        slope = ends[0][1] + share * (ends[1][1] - ends[0][1])
+        value = f"{{{offset:.4f}+{slope:.4f}*vdd}}"
+        lines += [f".nodeset v(xdut.xa{amp}.xcore.{net})={value}" for amp in (1, 2)]
+        corestb.append(f".nodeset v(xstage.xcore.{net})={value}")
+    JUNCTION_GUESSES.write_text("\n".join(lines) + "\n")
+    with GUESSES.open("a") as guesses:
+        guesses.write("\n".join(corestb) + "\n")
 
 
 def main():
@@ -825,6 +869,7 @@ def main():
     drawing.layout.write(str(GDS))
     write_schematic()
     write_guesses()
+    write_junction_guesses()
     units = sum(1 for row in rows for item in row.items if item != "break")
     fingers = sum(item.params.get("ng", 1) for row in rows for item in row.items if item != "break")
     print(f"{CELL}: {len(devices)} devices drawn as {units} pcells ({fingers} fingers and pieces), "

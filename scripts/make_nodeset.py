@@ -81,8 +81,8 @@ def check(solution, vdd):
 def wanted(name):
     """The node's name in the filter with the drawn core, or None where it has no such net.
 
-    The extracted core is flat: a net of one of its blocks is named block_net, and the nodes
-    inside the kit's devices (such as a resistor's body node) do not exist there.
+    The extracted core is flat: a net of one of its blocks is named block_net, a device's
+    inner node block_device.node, and the nodes inside the kit's resistors do not exist there.
     """
     match = re.fullmatch(r"v\((.*)\)", name)
     if not match or match.group(1).endswith(".dt"):
@@ -98,6 +98,10 @@ def wanted(name):
         return node
     if len(parts) == 2 and parts[0] in CORE_BLOCKS:
         return f"{match.group(1)}.{parts[0]}_{parts[1]}"
+    if len(parts) == 3 and parts[0] in CORE_BLOCKS and parts[2] == "t":
+        # the thermal node of a kit hbt; without a guess the hot corners meet a nan in its
+        # self-heating and no operating point is found
+        return f"{match.group(1)}.{parts[0]}_{parts[1]}.t"
     return None
 
 
