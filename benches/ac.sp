@@ -7,8 +7,9 @@ kawlpf differential response
 .include benches/nodeset_joined.inc
 .param acsig=0.5
 vdd vdd 0 dc {vdd}
-* klu: on the extracted core at 125 c the default solver needs over 15 minutes to find the operating point, klu about one
-.option method=gear reltol=1e-4 klu
+* klu and a shunt of 1 gohm on every node: at ss and 125 c the extracted core finds its operating point only
+* through the transient operating point, and without them that fails or takes over 15 minutes
+.option method=gear reltol=1e-4 klu rshunt=1e9
 
 .control
 set num_threads=1

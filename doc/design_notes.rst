@@ -6,8 +6,10 @@ Mahmoud and Awad, "Fully Differential CMOS Current Feedback Operational Amplifie
 and 3.2). These notes record every change from the published circuit with its reason, and each
 design failure met on the way with its cause and fix.
 
-Every figure here is from the schematic (kit transistors and passives, estimated wire loads),
-at tt (3.3 V, 27 C) unless a corner is named, and comes from one of these runs:
+Each op-amp is one drawn core (fdcfoa_core: both buffers, the X-to-Z mirror, three cmfb cells,
+the bias cell and the supply threshold), and the filter's testbenches run on its extracted
+netlist (capacitance only). A figure here is from the extracted core unless it says
+schematic, at tt (3.3 V, 27 C) unless a corner is named, and comes from one of these runs:
 
 .. list-table::
    :header-rows: 1
@@ -15,15 +17,16 @@ at tt (3.3 V, 27 C) unless a corner is named, and comes from one of these runs:
    * - run
      - what it is
    * - CI run
-     - ``signoff run signoff/kawlpf.toml`` on the present netlists, 2026-12-24; the same run
-       that continuous integration makes, and the run of the README's results
+     - ``signoff run signoff/kawlpf.toml`` and ``signoff run signoff/fdcfoa_core.toml`` on the
+       present sources, 2026-12-24; the runs that continuous integration makes, and the runs
+       of the README's results
    * - named ``signoff sim``
-     - the command given beside the figure, on the present netlists unless the entry says
+     - the command given beside the figure, on the present sources unless the entry says
        that a copy was modified
    * - design run
-     - ngspice runs of block testbenches and of earlier netlists made while designing. The
-       project does not keep them, so their figures describe the circuit as it was then and
-       cannot be repeated from the project as it stands
+     - ngspice or ``signoff sim`` runs made while designing, on sources of that time or on
+       modified copies. The project does not keep them, so their figures describe the
+       circuit as it was then and cannot be repeated from the project as it stands
 
 Changes from the published circuit
 ----------------------------------
@@ -36,17 +39,37 @@ Single supply
 
 3.3 V devices
    A class-AB stack of a pair, a cascode, a floating level shift and the output devices does
-   not fit in 1.2 V, so every transistor is an sg13_hv device. At 2.7 V and mid-rail input the
-   input pairs of the buffer leave about 0.3 V for their tails (0.31 V at tt and -40 C, design
-   run), the tightest headroom in the design.
+   not fit in 1.2 V, so every transistor is an sg13_hv device. The buffers' pairs are wide
+   devices in moderate inversion, so their tails keep 0.3 V or more at 2.7 V (tail_min_v of
+   the thd testbench).
 
-The buffer
-   fdb is the differential-difference arrangement of equations 1 to 3: an input pair and a
-   pair fed back from the outputs, drains cross-combined, so only the differential output is
-   enforced. Its common-mode gain from input to output is held at -20 dB or less by a row of
-   the project's own (fdb_cmgain). Cascodes were added on the pair drains, the loads and the
-   floating sinks to reach a loop gain of about 67 dB (design run of the buffer alone), and the compensation capacitors return
-   to the cascode sources rather than the output gates.
+The two buffers
+   The published circuit uses one buffer for both places. kawlpf has two, sized apart
+   (netlist/fdb_in.sp and netlist/fdb_out.sp). Both are the differential-difference
+   arrangement of equations 1 to 3: an input pair and a pair fed back from the outputs, drains
+   cross-combined, so only the differential output is enforced. Their common-mode gain from
+   input to output is held at -20 dB or less by a row of the project's own (fdb_cmgain).
+   Cascodes sit on the pair drains, and the compensation capacitors return to the pair drains.
+
+   fdb_in drives X. Its pairs are 128/1 um devices in moderate inversion, and each pair is fed
+   from one cascoded 140 uA sink at the midpoint of two 1.0 kOhm rppd halves, so the sink's
+   noise stays common mode. The gate nodes take their current from long, degenerated PMOS
+   sources whose gate comes from a replica, and cmc steers a quarter of the replica current.
+   The output devices run at 40 uA, beside their Z replicas in xzmirror.
+
+   fdb_out drives O. Its pairs are 192/1 um devices with split tails (a 60 uA sink for each
+   device, two 5.7 kOhm halves of rppd between the sources), so the full-steering range is
+   about +-0.7 V. Each gate node has a degenerated 60 uA PMOS source and eight cmc units
+   (80 uA), so here cmc steers more than half of the node current. The output buffer's noise
+   is divided by the gain ahead of it (under 0.5 % of the filter's noise power in the
+   schematic runs below), and the larger share keeps the gain of the O loop. The output
+   devices run at 80 uA for the ADC load.
+
+   Each buffer has a start-up clamp. With X or O near vss the feedback pair is cut off, its
+   gate nodes take in more than they pass on, and the NMOS output devices hold the output low.
+   A small PMOS pair compares the feedback pair's tail with the input pair's, and while the
+   feedback tail is about 0.15 V low a mirror sinks more than the pair current from both pair
+   drains. In normal operation the clamp carries no current.
 
 Level-shift bias
    Equation 4 takes the level-shift current from the supply, which would spread over ten times
@@ -60,6 +83,15 @@ Bias cell
    pulls pbias down while the cell is off, and the class-AB replicas. Each op-amp has its own
    cell. The start-up branch draws 0.2 uA once the cell runs (design run of the bias cell).
 
+Supply threshold
+   The bias cell releases its currents only above a supply threshold with hysteresis
+   (netlist/uvlo.sp), because the filter oscillated in common mode while the supply passed
+   1.6 to 2.3 V (see Design failures). A bandgap comparator of two npn13G2 (one and eight
+   emitters) on long rppd dividers compares a fraction of vdd with its own reference, and two
+   inverters give enable and enable_b, which hold both bias gates at zero current below the
+   threshold. The threshold rises at 2.42 to 2.48 V and falls at 2.30 to 2.37 V over the four
+   corners (design runs of the cell alone on the schematic).
+
 Common-mode feedback
    The published CMFB compares a resistor average against vcm. Here each cmfb senses through
    PMOS followers (no load on the high-impedance Z nodes), averages with 195 kOhm rppd
@@ -70,12 +102,13 @@ Common-mode feedback
 
 X-to-Z mirror
    The published FDCFOA copies the input buffer's output current with plain mirrors. Here the
-   replicas are cascoded, so the Z node reaches 3 MOhm per side and Rz/Rf exceeds 300 (design
-   run). The Z
-   common mode has its own loop with four cmo units and 50 uA sinks.
+   replicas are cascoded, so Rz/Rf exceeds 300 (design run). The Z common mode has its own
+   loop. An offset sink takes three quarters of a cmo unit before the sink diode sees it, so a
+   quarter of the unit swings the Z sinks by their full value, four times the gain of a plain
+   mirror without more sink current.
 
 Compensation at Z
-   3 pF (cap_cmim) from each Z node to vss sets the current feedback loop crossover near
+   4 pF (cap_cmim) from each Z node to vss sets the current feedback loop crossover near
    1/(2 pi Rf Cz). Rf and Cz are the same rppd and cap_cmim as the filter's R and C, so the
    op-amp bandwidth tracks the filter's corner over the resistor and capacitor corners. The
    capacitors also keep the Z common mode stiff where the common-mode rejection of the output
@@ -85,15 +118,17 @@ Riso
    250 Ohm of rppd per side between op-amp 2's outputs and outp/outn, after Rf and C1, keeps
    the ADC's 3 pF out of the op-amp loop.
 
-Gain resistors
-   The gains are set by Rf = 1.2 kOhm and Rg. Two effects move them from the ideal 1.152 and
-   2.235. The X pin shows about 100 kOhm per side (design run), because the output devices of the input
-   buffer see the X swing on their drains while the cascoded replicas do not. And the op-amp's
-   finite bandwidth raises the Q of section 2. Rg is sized for K1 = 1.249 and K2 = 2.062 with
-   the 100 kOhm included. Their product keeps the passband gain at 8.21 dB, and the lower K2
-   brings the peaking down to 0.45 dB. The Sallen-Key resistors (8.14 kOhm, the first one
-   100 Ohm less for the source) centre the -3 dB frequency at 4.266 MHz. These three figures
-   are from the ac testbench in the CI run.
+Gain resistors and the network
+   The gains are set by Rf = 1.2 kOhm and Rg. The X pin shows about 100 kOhm per side (design
+   run), because the output devices of the input buffer see the X swing on their drains while
+   the cascoded replicas do not, so Rg is sized with it. The op-amps' finite bandwidth raises
+   the Q of both sections. Section 2 takes it out with a lower gain (K2 = 1.89 against the
+   ideal 2.235), and section 1 carries the gain that section 2 gives up (K1 = 1.38 against
+   1.152) at its own Q of 0.54, because its C1 is 0.82 of Cg (6.15 pF against 7.5 pF). The
+   other six capacitors are 7.5 pF units. The Sallen-Key resistors are 4.26 kOhm in section 1
+   (the first one 100 Ohm less for the source) and 3.86 kOhm in section 2, which centre the
+   -3 dB frequency at 4.263 MHz with 8.21 dB of gain and 0.035 dB of peaking
+   (``signoff sim signoff/kawlpf.toml ac --corner tt``, extracted core).
 
 Design failures
 ---------------
@@ -167,7 +202,7 @@ A nodeset on a net that a testbench does not have is an error
    Fix: the joined control nets of fdcfoa.sp are in their own include
    (benches/nodeset_joined.inc), which the testbenches with their own fdcfoa leave out.
 
-The filter oscillates while vdd passes 1.6 to 2.3 V (open)
+The filter oscillated while vdd passed 1.6 to 2.3 V
    Cause: the tails of the buffer's pairs sit at vcm minus the pair's gate-source voltage,
    0.54 V at 3.3 V but 0.31 V at 2.7 V and 0.13 V at 2.2 V, with a vdsat of 0.23 V (tt and
    -40 C, operating points of the filter solved outside the testbenches). As they leave
@@ -227,9 +262,12 @@ The filter oscillates while vdd passes 1.6 to 2.3 V (open)
    loop that cmfb must outweigh. The fix needs tails that keep their impedance at 0.15 to
    0.3 V, or more headroom for them, and belongs with closing the corners.
 
-   Meanwhile the start-up testbench limits each case by its count of time points. The
-   1 ms ramp reaches its limit where the oscillation begins (vdd = 1.57 V at tt), so the
-   startup row has no figure yet.
+   The start-up testbench limits each case by its count of time points, and the 1 ms ramp
+   reached its limit where the oscillation began (vdd = 1.57 V at tt), so the startup row had
+   no figure. Fix: the supply threshold (see Supply threshold), and the two buffers with their
+   tails kept in saturation at 2.7 V (see The two buffers and the entries below). The startup
+   row now has a figure at every corner and the planted start-up fault is caught (CI run).
+   SUPPLY_RESULTS
 
 Continuous integration stopped after 2198 s
    Cause: three things. The 1 ms ramp of the start-up testbench ran into the 30 minute limit of
@@ -242,3 +280,89 @@ Looser tolerances do not carry the 1 ms ramp
    Cause: at reltol of 1e-3 and 1e-4 the ramp stopped with a timestep too small at vdd =
    0.78 V and 1.27 V (design runs of the start-up testbench, tt, -40 C). Fix: reltol stays at
    1e-5, and the point limit bounds the run time instead.
+
+Phase margin read at the last crossing only
+   Cause: a return ratio that crosses unity three times, as the X loops do through the
+   Sallen-Key path, can have its worst margin at an earlier crossing. Fix: the stability
+   testbenches (stb, corestb) give the worst margin over every unity crossing, interpolated
+   between points. The method was run on a loop with one crossing, where it gives the same
+   figure as the last-crossing reading.
+
+Section 1's Rf of 600 Ohm
+   Cause: a lower Rf lowers the noise of Rf and Rg but raises the current feedback loop's
+   crossover. With the first-cut buffers and 600 Ohm, pm_dm1 fell to 30.5 degrees and the
+   in-phase X loop of op-amp 1 rose to +7.2 dB (design run at tt). Fix: Rf stays at
+   1.2 kOhm in both sections. The noise row is met without the lower value (31.6 nV/rtHz at
+   tt and 40.4 at slow_hot, schematic).
+
+Start-up with X and O held by .ic
+   Cause: the fourth start-up case (bias running, vcm and Y settled, X and O of both op-amps at
+   0 V) could not be set by .ic. The constrained operating point failed, and the transient
+   operating point then dropped the .ic. Fix: switches of the testbench (1 Ohm on) hold X and
+   O at 0 V until 10 ns and then open; the case checks that the nets were held and the bias
+   running at t = 0.
+
+Supply current 2.69 mA with both new buffers
+   Cause: fdb_in on 160 uA tails (501 uA a buffer) and fdb_out on 65 uA a device (495 uA)
+   gave 2.69 mA at tt against the 2.6 mA row (design run of the iq testbench with a probe in
+   each block's supply). Fix: fdb_in's tails at 140 uA with 1.0 kOhm halves, which keep the
+   range, and fdb_out's sinks at 60 uA with 5.7 kOhm halves and eight cmc units. The iq
+   testbench then gave 2.57 mA (schematic).
+
+Differential margin of 44.5 degrees with the new input buffer
+   Cause: the new fdb_in adds phase inside the current feedback loop, and with 3 pF at Z
+   pm_dm1 fell to 44.5 degrees at tt (schematic). First attempt: fdb_in's compensation
+   capacitors from 0.6 to 0.8 pF gave 45.1 degrees. Second: Cz of 3.5 pF gave 49.8 and 52.7
+   degrees (op-amps 1 and 2). Fix: Cz of 4 pF, 53.4 and 53.3 degrees (design runs of stb at
+   tt on modified copies). THD at 2.7 V did not change (-54.9 dBc at tt).
+
+Peaking and gain with 4 pF at Z
+   Cause: the lower op-amp bandwidth raised Q, and with the gains of the first cut the
+   peaking rose to 0.53 dB. Lowering K2 alone takes the peaking down but also the gain: with
+   K1 = 1.32 and K2 = 1.78, 7.31 dB and 0.10 dB (design runs of ac at tt). Fix: section 1
+   carries the gain at its own Q, with C1 at 0.82 of Cg (see Gain resistors and the network).
+   Note that R is 3.9 to 4.3 kOhm rather than about 5.0 kOhm, because the op-amps' bandwidth
+   takes a larger part of the pole than the plan assumed.
+
+Guesses on the extracted core
+   Cause: the extracted core is flat, so its nets are named block_net, and the nets between
+   the pieces of a resistor cut in series had positional names that no guess reached. At
+   slow_hot the HBTs of the supply threshold met a NaN in their self-heating without a guess
+   on their thermal nodes. Fix: ``scripts/make_nodeset.py`` writes the extracted names and the
+   thermal nodes, and the layout script labels each junction of a resistor cut in series and
+   writes its guess on the straight line between the resistor's ends
+   (build/benches/junction_nodeset.inc).
+
+No operating point at slow_hot on the extracted core (open)
+   Cause: not found. At ss, 2.7 V and 125 C every Newton, gmin-stepping and source-stepping
+   attempt fails on the extracted core, and ngspice's transient operating point stops with a
+   timestep too small, while the schematic converges at once. The same deck converges at
+   100 C in 4 s, at 27 C with ss, and through the transient operating point at 3.0 V (66 s)
+   or with tt devices at 125 C (58 s). Guesses on every net from a solution at 100 C, a
+   shunt resistance on every node, longer transient ramps and more stepping did not help;
+   the HBTs without self-heating still failed (design runs of op on copies of the ac deck).
+   Every slow_hot row of the filter is therefore not measured on the extracted core, and
+   stands in the pending list with its schematic figure.
+
+Operating points took 15 minutes on the extracted core
+   Cause: ngspice's default sparse solver on the extracted core (526 devices, 3212 coupling
+   capacitors). The ac testbench took 55 s at tt and its transient operating point, where
+   needed, over 15 minutes. Fix: klu in every testbench of the filter (the ac testbench then
+   takes 10 s at tt), and no more fingers in the layout than matching needs.
+
+The Z loop loses its margin to wiring (open)
+   Cause: core_pm_cm is set by the Z common-mode loop, which keeps 73 to 82 degrees on the
+   schematic but 38.5 to 47.3 on the extracted core. With every coupling capacitor turned
+   into a capacitor to ground the loop keeps 63.6 degrees at tt, so the couplings, mostly
+   between Z and fdb_out's tails and pair drains (about 15 and 10 fF), take the rest. Three
+   layouts were run at tt (corestb on the extracted core): the first for the new buffers gave
+   29.0 degrees, Z's consumers moved next to Cz so that Z no longer crosses the input
+   buffer's rows gave 40.9, and the metal3 and metal4 pitch doubled to 1.6 um gave 47.2.
+   The loop needs more margin on the schematic, so that the wiring still leaves 55 degrees.
+
+The in-phase X loop of op-amp 1 (open)
+   Cause: the loop X, Rf, O, C1, Y, fdb_in, X in common mode peaks where the common-mode
+   loops give up. The first-cut buffers gave +9.0 dB at slow_hot and +8.4 at slow_cold
+   (CI run of the first cut). The new fdb_in, whose tails stay in saturation, gave -0.12 and
+   -2.3 dB (design runs of stb on the schematic), INPHASE The
+   row asks for -6 dB at every corner.
