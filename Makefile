@@ -7,7 +7,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 .PHONY: sim test layout rules plots model supply crossings sweeps clean
 
 # the filter at tt, figures printed and the response plotted
-sim: | $(VENV)/bin/python
+sim: layout | $(VENV)/bin/python
 	$(SIGNOFF) sim signoff/kawlpf.toml ac --corner tt
 	@mkdir -p build/plots
 	$(PYTHON) scripts/response.py build/signoff/kawlpf.sim.ac/spec/ac/tt/response.raw \

@@ -7,9 +7,10 @@ kawlpf input-referred noise
 .include benches/nodeset_joined.inc
 .param acsig=1
 vdd vdd 0 dc {vdd}
-* klu and a shunt of 1 gohm on every node: at ss and 125 c the extracted core finds its operating point only
-* through the transient operating point, and without them that fails or takes over 15 minutes
-.option method=gear reltol=1e-4 klu rshunt=1e9
+* a shunt of 1 gohm on every node: at ss and 125 c the extracted core finds its operating point
+* only through the transient operating point, and without it that fails. noise does not run
+* with klu, which the other testbenches use
+.option method=gear reltol=1e-4 rshunt=1e9
 
 .control
 set num_threads=1

@@ -127,8 +127,71 @@ Gain resistors and the network
    1.152) at its own Q of 0.54, because its C1 is 0.82 of Cg (6.15 pF against 7.5 pF). The
    other six capacitors are 7.5 pF units. The Sallen-Key resistors are 4.26 kOhm in section 1
    (the first one 100 Ohm less for the source) and 3.86 kOhm in section 2, which centre the
-   -3 dB frequency at 4.263 MHz with 8.21 dB of gain and 0.035 dB of peaking
+   -3 dB frequency at 4.261 MHz with 8.21 dB of gain and 0.035 dB of peaking
    (``signoff sim signoff/kawlpf.toml ac --corner tt``, extracted core).
+
+Noise by block
+--------------
+
+The noise testbench refers the output noise at 1 MHz to the input and its post script
+(scripts/noise_blocks.py) sums the per-device densities by block. On the extracted core the
+devices carry layout names, so the breakdown below is from the schematic: ``signoff sim
+signoff/kawlpf.toml noise`` at tt and slow_hot on a copy of the sources with the core's
+schematic, before the network's last retune of 0.7 % in R (design runs). The budget lines
+are those of the plan.
+
+.. list-table::
+   :header-rows: 1
+
+   * - block (nV/rtHz at the input)
+     - tt
+     - slow_hot
+     - budget
+   * - Sallen-Key resistors
+     - 20.6
+     - 25.3
+     -
+   * - Rf and Rg
+     - 7.2
+     - 9.2
+     -
+   * - source (100 Ohm) and Riso
+     - 2.1
+     - 2.5
+     -
+   * - all passive parts
+     - 21.9
+     - 27.0
+     - 25.7 at tt, 32.0 at slow_hot
+   * - fdb_in, op-amp 1 and 2
+     - 17.6, 12.8
+     - 23.2, 17.0
+     -
+   * - xzmirror, op-amp 1 and 2
+     - 5.6, 3.0
+     - 7.1, 3.9
+     -
+   * - fdb_out, op-amp 1 and 2
+     - 1.7, 0.9
+     - 2.8, 1.5
+     -
+   * - cmfb, bias, supply threshold
+     - under 0.01
+     - under 0.01
+     -
+   * - both op-amps
+     - 22.7
+     - 30.0
+     - 28 at tt, 37 at slow_hot
+   * - filter
+     - 31.6
+     - 40.4
+     - 50 (row)
+
+fdb_in of op-amp 1 is the largest part of the op-amps' noise, as the split of the plan
+expected. Its pairs and degeneration halves share it with the sinks, whose noise stays common
+mode (R19 of the design review). One rppd alone in .noise gives 4kTR within 0.01 % at tt and
+slow_hot (rppd_noise row, CI run), so the resistors' lines are 4kTR at their values.
 
 Design failures
 ---------------
@@ -267,7 +330,70 @@ The filter oscillated while vdd passed 1.6 to 2.3 V
    no figure. Fix: the supply threshold (see Supply threshold), and the two buffers with their
    tails kept in saturation at 2.7 V (see The two buffers and the entries below). The startup
    row now has a figure at every corner and the planted start-up fault is caught (CI run).
-   SUPPLY_RESULTS
+   The fixed-supply runs (``make supply``, schematic) give the table below: the largest
+   peak-to-peak swing of any common mode in the last 4 us of a 15 us transient at each fixed
+   supply, as built and with the supply threshold taken out. Only tt and slow_hot were run;
+   slow_cold and fast_cold were stopped for time and are not recorded.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - vdd
+        - tt, as built
+        - tt, no threshold
+        - slow_hot, as built
+        - slow_hot, no threshold
+      * - 1.5 to 1.7 V
+        - 27 to 181 mV, bias held off
+        - under 0.02 mV
+        - 11 to 60 mV, bias held off
+        - under 0.1 mV
+      * - 1.8 to 2.3 V
+        - under 4.5 mV, bias held off
+        - under 0.06 mV
+        - 10 to 14 mV, bias held off
+        - under 0.02 mV
+      * - 2.4 V
+        - 0.29 mV, bias held off
+        - 2375 mV
+        - 15 mV, bias held off
+        - 0.10 mV
+      * - 2.5 V
+        - 1.7 mV
+        - 0.73 mV
+        - 0.84 mV
+        - 0.81 mV
+      * - 2.6 V
+        - 0.13 mV
+        - 0.14 mV
+        - 206 mV (Z of op-amp 2)
+        - 206 mV
+      * - 2.7 V
+        - 0.04 mV
+        - 0.04 mV
+        - 29 mV
+        - 29 mV
+      * - 2.8 to 2.9 V
+        - 0.05 mV
+        - 0.05 mV
+        - 2.8 to 4.7 mV
+        - 3.0 to 4.7 mV
+      * - 3.0 to 3.6 V
+        - under 0.07 mV
+        - under 0.07 mV
+        - 0.10 to 0.83 mV
+        - 0.10 to 0.83 mV
+
+   With the bias held off the swing is the drift of floating nets, not an oscillation. At
+   tt the filter without the threshold oscillates only at 2.4 V, and the threshold, which
+   rises at 2.42 to 2.48 V, keeps it off there on a rising supply. On a falling supply the
+   threshold falls at 2.30 to 2.37 V, below the 2.5 V that the band's top plus 0.1 V asks
+   for, so the lower edge misses. At slow_hot Z of op-amp 2 swings 206 mV at 2.6 V and 29 mV
+   at 2.7 V, above the threshold, where the threshold cannot help. Whether this is a slow
+   settling of the Z common-mode loop in the 15 us window or a sustained oscillation was not
+   resolved; stb gave the Z loop of op-amp 2 84.7 degrees at slow_hot, 2.7 V (design run on
+   the schematic with 3 pF at Z, small signal). Both
+   stand in the pending list.
 
 Continuous integration stopped after 2198 s
    Cause: three things. The 1 ms ramp of the start-up testbench ran into the 30 minute limit of
@@ -326,23 +452,25 @@ Peaking and gain with 4 pF at Z
 
 Guesses on the extracted core
    Cause: the extracted core is flat, so its nets are named block_net, and the nets between
-   the pieces of a resistor cut in series had positional names that no guess reached. At
-   slow_hot the HBTs of the supply threshold met a NaN in their self-heating without a guess
-   on their thermal nodes. Fix: ``scripts/make_nodeset.py`` writes the extracted names and the
+   the pieces of a resistor cut in series had positional names that no guess reached. On the
+   schematic, corestb found its operating point at slow_hot only with guesses on the thermal
+   nodes of the supply threshold's HBTs (design run). Fix: ``scripts/make_nodeset.py`` writes the extracted names and the
    thermal nodes, and the layout script labels each junction of a resistor cut in series and
    writes its guess on the straight line between the resistor's ends
    (build/benches/junction_nodeset.inc).
 
-No operating point at slow_hot on the extracted core (open)
-   Cause: not found. At ss, 2.7 V and 125 C every Newton, gmin-stepping and source-stepping
-   attempt fails on the extracted core, and ngspice's transient operating point stops with a
-   timestep too small, while the schematic converges at once. The same deck converges at
-   100 C in 4 s, at 27 C with ss, and through the transient operating point at 3.0 V (66 s)
-   or with tt devices at 125 C (58 s). Guesses on every net from a solution at 100 C, a
-   shunt resistance on every node, longer transient ramps and more stepping did not help;
-   the HBTs without self-heating still failed (design runs of op on copies of the ac deck).
-   Every slow_hot row of the filter is therefore not measured on the extracted core, and
-   stands in the pending list with its schematic figure.
+No operating point at slow_hot on the extracted core
+   Cause: at ss, 2.7 V and 125 C every Newton, gmin-stepping and source-stepping attempt
+   fails on the extracted core, while the schematic converges at once. The same deck
+   converges at 100 C in 4 s, at 27 C with ss devices, and through ngspice's transient
+   operating point at 3.0 V (66 s) or with tt devices at 125 C (58 s); at 2.7 V the
+   transient operating point stopped with a timestep too small. Guesses on every net from a
+   solution at 100 C, longer transient ramps, more stepping and HBTs without self-heating did
+   not help (design runs of op on copies of the ac testbench). Fix: a shunt of 1 GOhm from
+   every node to ground (rshunt) in every testbench of the filter, with which the transient
+   operating point succeeds in 66 s. Its current is at most 3.6 nA a node, and it moves the
+   -3 dB frequency at tt by 0.05 % (``signoff sim signoff/kawlpf.toml ac --corner tt``, with
+   and without it). Newton still fails there, so the cause is open.
 
 Operating points took 15 minutes on the extracted core
    Cause: ngspice's default sparse solver on the extracted core (526 devices, 3212 coupling
