@@ -130,6 +130,48 @@ Gain resistors and the network
    -3 dB frequency at 4.261 MHz with 8.21 dB of gain and 0.035 dB of peaking
    (``signoff sim signoff/kawlpf.toml ac --corner tt``, extracted core).
 
+The drawn core
+--------------
+
+layout/fdcfoa_core.py draws fdcfoa_core from the block netlists with the kit's PCells and
+writes the LVS schematic and the testbenches' guesses beside the GDS (``make layout``). Rows
+run from the top edge down: the integrator and edge capacitors, the Z mirror and its cmfb,
+fdb_out, fdb_in, then the bias cell and the supply threshold. Z's consumers sit right under Cz.
+Metal2 runs up from the devices to one metal3 track per net in the channel above each row, and
+metal4 spines join the rows at a pitch of 1.6 um. The matching follows the plan's table.
+
+.. list-table::
+   :header-rows: 1
+
+   * - group
+     - arrangement
+   * - each buffer's four pair devices
+     - ABBA over BAAB in two rows, dummies at both ends
+   * - degeneration halves
+     - interleaved, cut along their width into parallel pieces
+   * - tail sinks and cascodes
+     - mirrored per gate
+   * - loads and cmc units (fdb_out), sources and cascodes (fdb_in)
+     - interdigitated, dummies at the ends
+   * - fdb_in's output devices and their Z replicas
+     - side by side, same orientation
+   * - cmfb averaging resistors
+     - sp sn sn sp
+   * - the supply threshold's HBTs
+     - side by side in their own tie ring, resistors interleaved
+
+cmfb's followers sit side by side, each in its own well, since each has one finger. A MIM above
+the kit's largest (5625 um2) is drawn as equal units in parallel. Resistors longer than 50 um
+are folded while the centre line that LVS reads stays within 0.8 % of the simulated length,
+and cut in series beyond that; each junction is labelled. MOS fingers are at most 20 um wide,
+because Magic gives one extracted device a finger. ``layout/rules.py`` checks, on the GDS, that
+every N+ area outside NWell lies within 20 um of a substrate tie (LU.b) and the wide-metal
+spacing rules. The core passes DRC and LVS (CI run).
+
+The first drawings failed DRC on the largest MIM (MIM.g) and on off-grid metal where a drain
+line sat at half of a finger width off the 5 nm grid; the large MIM is now split and every
+line and finger snapped to the grid.
+
 Noise by block
 --------------
 
@@ -492,5 +534,25 @@ The in-phase X loop of op-amp 1 (open)
    Cause: the loop X, Rf, O, C1, Y, fdb_in, X in common mode peaks where the common-mode
    loops give up. The first-cut buffers gave +9.0 dB at slow_hot and +8.4 at slow_cold
    (CI run of the first cut). The new fdb_in, whose tails stay in saturation, gave -0.12 and
-   -2.3 dB (design runs of stb on the schematic), INPHASE The
-   row asks for -6 dB at every corner.
+   -2.3 dB (design runs of stb on the schematic). On the extracted core with Cz of 4 pF it
+   reads -3.8 dB at tt, +1.0 at slow_cold and -3.4 at fast_cold (CI run). The row asks for
+   -6 dB at every corner.
+
+The extracted core loses margin and finds wrong states (open)
+   Cause: the core's wiring. On the extracted core the differential loops keep 41.4 to 45.0
+   degrees against 53 on the schematic, and the Z loops 36.2 to 45.9 (CI run). With the
+   transient operating point, which ngspice falls back on for most mismatch samples at
+   slow_cold and slow_hot, 16 and 17 of 30 psrr samples land in a state whose gain is -114
+   to +28 dB, the buffers inside the op-amps of fdbstep do not respond at slow_hot,
+   slow_cold and fast_cold, stb finds no operating point at slow_hot, and the 10 us ramp of
+   startup does not settle within its 25 us window. The schematic meets all of these. The
+   margin has to be won on the schematic first (the Z loop and the differential loop), and
+   the core drawn again with Z and the pair drains shielded from each other.
+
+The 10 MHz rejection at fast_cold
+   Cause: with f3db at 5.26 MHz at fast_cold (the RC product's low corner), the 10 MHz tone
+   is 18.5 dB under the 1 MHz tone against the 20 dB of main_reject (CI run). The first cut
+   read 21.8 dB there at 5.28 MHz. The present network is slightly overdamped (0.03 dB of
+   peaking against 0.4 to 0.5 dB), which likely costs the rejection one octave above the
+   corner. The response also rises to about -26 dB near 35 MHz (doc/plots/response_tt.png),
+   near the op-amps' loop crossover. Open.
