@@ -556,3 +556,11 @@ The 10 MHz rejection at fast_cold
    peaking against 0.4 to 0.5 dB), which likely costs the rejection one octave above the
    corner. The response also rises to about -26 dB near 35 MHz (doc/plots/response_tt.png),
    near the op-amps' loop crossover. Open.
+
+Continuous integration takes 55 minutes on the extracted core (open)
+   Cause: most of the time goes to operating points that ngspice finds only through its
+   transient fallback: psrr's 120 mismatch samples, offset's 30, and the start-up bench,
+   which runs into its 12 minute limit at every corner, once clean and once with the planted
+   fault. A fresh clone took 3304 s (CI run of 2026-12-24). The psrr and offset runs are held
+   to 6 minutes and startup to 12 so that CI ends. The fix belongs with the wrong operating
+   points above.

@@ -119,7 +119,12 @@ testbenches to the specification's limits at every corner. Its last line is the 
 | `make test` | the test command of continuous integration: the layout and its own rule check, `signoff run` on every configuration in `signoff/`, then pytest, then the pending list and each verdict |
 
 `.ci/run` installs the system tools that the tests use and calls `make test`, which builds the
-Python environment in `build/venv` first. CI_TIME
+Python environment in `build/venv` first. On a fresh clone with 8 cores and an empty HOME it
+took 3304 s on 2026-12-24, of which the filter's spec check took 2510 s and its start-up
+fault 725 s, over the 30 minutes that CI aims at (see the design notes). That run ended with
+SIGNOFF OPEN for fdcfoa_core and SIGNOFF FAIL for kawlpf, whose only failure outside the pending
+list was the rppd_noise row (its deck has no supply, which the row did not say); the row now
+says so and passes alone at tt and slow_hot, and the whole run was not repeated.
 
 ## Layout of the project
 
