@@ -1,9 +1,8 @@
 kawlpf core stability, tian probes in the three common-mode loops of one fdcfoa_core wired as op-amp 2
 .include netlist/fdcfoa_core.sp
 vdd vdd 0 dc {vdd}
-* klu and a shunt of 1 gohm on every node: at ss and 125 c the extracted core finds its operating point only
-* through the transient operating point, and without them that fails or takes over 15 minutes
-.option method=gear reltol=1e-4 klu rshunt=1e9
+.option method=gear reltol=1e-4
+.include benches/solver.inc
 
 * mid-rail reference, as on the board
 rvcmtop vdd vcm 20k

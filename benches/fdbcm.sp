@@ -1,7 +1,7 @@
 kawlpf buffer common-mode gain, input common mode to output common mode
 .include benches/buffers.inc
 .include benches/nodeset_buffer.inc
-* klu: on the extracted core at 125 c the default solver needs over 15 minutes to find the operating point, klu about one
+* klu, the solver of the other testbenches
 .option method=gear reltol=1e-4 klu
 vdd vdd 0 dc {vdd}
 rvcmtop vdd vcm 20k

@@ -6,9 +6,8 @@ kawlpf buffer step response, alone and inside both op-amps
 .include benches/nodeset_joined.inc
 .include benches/nodeset_buffer.inc
 vdd vdd 0 dc {vdd}
-* klu and a shunt of 1 gohm on every node: at ss and 125 c the extracted core finds its operating point only
-* through the transient operating point, and without them that fails or takes over 15 minutes
-.option method=gear reltol=1e-4 klu rshunt=1e9
+.option method=gear reltol=1e-4
+.include benches/solver.inc
 
 * the op-amp as in fdcfoa.sp, with z held at vcm by the testbench, so the current feedback
 * loop is open and each buffer's own loop is seen with its real loads and the z replicas;

@@ -6,9 +6,8 @@ kawlpf start-up, worst of a 10 us ramp, a 1 ms ramp, a dead start and a start wi
 .include benches/nodeset_joined.inc
 * a tighter tolerance than the other testbenches: at 1e-4 the 1 ms ramp stopped with a
 * timestep too small near vdd = 1.3 V
-* klu and a shunt of 1 gohm on every node: at ss and 125 c the extracted core finds its operating point only
-* through the transient operating point, and without them that fails or takes over 15 minutes
-.option method=gear reltol=1e-5 klu rshunt=1e9
+.option method=gear reltol=1e-5
+.include benches/solver.inc
 
 * vdd rises from start to its final value at t = rise
 .param rise=10u start=0

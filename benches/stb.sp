@@ -4,9 +4,8 @@ kawlpf loop stability, tian probes in every loop of both op-amps
 .include benches/nodeset.inc
 .include build/benches/junction_nodeset.inc
 vdd vdd 0 dc {vdd}
-* klu and a shunt of 1 gohm on every node: at ss and 125 c the extracted core finds its operating point only
-* through the transient operating point, and without them that fails or takes over 15 minutes
-.option method=gear reltol=1e-4 klu rshunt=1e9
+.option method=gear reltol=1e-4
+.include benches/solver.inc
 
 * the op-amp as in fdcfoa.sp, with a probe in each joined pin pair and in each x pin:
 * a 0 v source from the driving side to the loaded side, and a current into the driving side

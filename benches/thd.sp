@@ -7,9 +7,8 @@ kawlpf distortion at 1 vpp differential output, 1 mhz
 .include benches/nodeset_joined.inc
 .param acsig=0.5
 vdd vdd 0 dc {vdd}
-* klu and a shunt of 1 gohm on every node: at ss and 125 c the extracted core finds its operating point only
-* through the transient operating point, and without them that fails or takes over 15 minutes
-.option method=gear reltol=1e-4 klu rshunt=1e9
+.option method=gear reltol=1e-4
+.include benches/solver.inc
 
 .control
 set num_threads=1
