@@ -17,9 +17,9 @@ schematic, at tt (3.3 V, 27 C) unless a corner is named, and comes from one of t
    * - run
      - what it is
    * - CI run
-     - ``signoff run signoff/kawlpf.toml`` and ``signoff run signoff/fdcfoa_core.toml`` on the
-       present sources, 2026-12-24; the runs that continuous integration makes, and the runs
-       of the README's results
+     - ``signoff run signoff/kawlpf.toml`` and ``signoff run signoff/fdcfoa_core.toml`` in the
+       fresh-clone CI run of 2026-12-24 (commit 91b6b2c, whose circuits and testbenches the
+       present sources keep), the runs of the README's results
    * - named ``signoff sim``
      - the command given beside the figure, on the present sources unless the entry says
        that a copy was modified

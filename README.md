@@ -28,8 +28,9 @@ are 7.5 pF (cap_cmim), Rf is 1.2 kOhm. The design notes give the reasons.
 ## Results
 
 The figures below are from the extracted core (kit transistors, rppd, cap_cmim and the
-capacitance of the drawn fdcfoa_core), made by `signoff run signoff/kawlpf.toml` on
-2026-12-24, the run that continuous integration makes; the noise row is from `signoff sim
+capacitance of the drawn fdcfoa_core), made by `signoff run signoff/kawlpf.toml` in the
+fresh-clone CI run of 2026-12-24 on commit 91b6b2c (later commits change only the rppd_noise
+row's corners and reason, the documents, and the form of the testbenches' solver options); the noise row is from `signoff sim
 signoff/kawlpf.toml noise` at each corner on the same sources. A cross marks a figure that
 misses its limit, and "none" a run that gave no figure. Rows without a corner run only where
 the specification states them. psrr gives the worst of 30 mismatch samples at each corner, and
