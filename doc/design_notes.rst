@@ -564,3 +564,14 @@ Continuous integration takes 55 minutes on the extracted core (open)
    fault. A fresh clone took 3304 s (CI run of 2026-12-24). The psrr and offset runs are held
    to 6 minutes and startup to 12 so that CI ends. The fix belongs with the wrong operating
    points above.
+
+noise gave no figure with klu
+   Cause: ngspice's noise analysis does not run with klu, so the first run of the filter on
+   the extracted core printed no noise figure. Fix: the noise testbench keeps the default
+   solver and only the shunt.
+
+The rppd_noise row stopped continuous integration
+   Cause: the row ran at every corner, whose supply its one-resistor deck never uses, and its
+   reason did not say so, which signoff counts as an error (fresh-clone CI run of 2026-12-24).
+   Fix: the row runs at tt and slow_hot and its reason says that the circuit has no supply.
+   It passes at both (1.0001, ``signoff sim signoff/kawlpf.toml rppd_noise``).
