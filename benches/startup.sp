@@ -9,8 +9,11 @@ kawlpf start-up, worst of a 10 us ramp, a 1 ms ramp, a dead start and a start wi
 .option method=gear reltol=1e-5
 .include benches/solver.inc
 
-* vdd rises from start to its final value at t = rise
-.param rise=10u start=0
+* vdd rises from start to its final value at t = rise. start is vdd itself for the operating
+* point of the healthy reference: on the extracted core ngspice finds that point only through
+* its transient fallback, which takes each source's value at t = 0, so a ramp from 0 v gave a
+* reference with vdd at 0 v. Each case sets start again.
+.param rise=10u start={vdd}
 vdd vdd 0 dc {vdd} pwl(0 {start} {rise} {vdd})
 
 * case 4 holds x and o of both op-amps at 0 v until t = 10 ns, so the operating point has the
@@ -55,9 +58,11 @@ set opplot = $curplot
 set settled = 1
 if healthy1 lt 0.3m
   set settled = 0
+  echo "op-amp 1 draws under 0.3 mA at the operating point, so there is no healthy reference"
 end
 if healthy2 lt 0.3m
   set settled = 0
+  echo "op-amp 2 draws under 0.3 mA at the operating point, so there is no healthy reference"
 end
 
 foreach case 1 2 3 4

@@ -98,10 +98,11 @@ def wanted(name):
         return node
     if len(parts) == 2 and parts[0] in CORE_BLOCKS:
         return f"{match.group(1)}.{parts[0]}_{parts[1]}"
-    if len(parts) == 3 and parts[0] in CORE_BLOCKS and parts[2] == "t":
-        # the thermal node of a kit hbt; without a guess the hot corners meet a nan in its
-        # self-heating and no operating point is found
-        return f"{match.group(1)}.{parts[0]}_{parts[1]}.t"
+    if len(parts) == 3 and parts[0] in CORE_BLOCKS and parts[2] in ("t", "s1"):
+        # the thermal node and the substrate node of a kit hbt; without a guess on the thermal
+        # node the hot corners meet a nan in its self-heating, and without one on the substrate
+        # node Newton fails at 125 C on the extracted core
+        return f"{match.group(1)}.{parts[0]}_{parts[1]}.{parts[2]}"
     return None
 
 
