@@ -50,17 +50,18 @@ supply: | $(VENV)/bin/python
 	done
 
 # each block's shortest benches once at the crossings outside the four corners, logs in
-# build/crossings
+# build/crossings; every run is made, and the target fails if any row misses or gives no figure
 CROSSINGS := ss_cold_3v6 ff_hot_2v7 ss_bcs ff_wcs
 CROSSING_BENCHES := ac fdbcm fdbstep stb iq noise
 crossings: layout | $(VENV)/bin/python
 	@mkdir -p build/crossings
-	@set -o pipefail; for bench in $(CROSSING_BENCHES); do \
+	@set -o pipefail; status=0; for bench in $(CROSSING_BENCHES); do \
 		for corner in $(CROSSINGS); do \
 			$(SIGNOFF) sim benches/sweeps.toml $$bench --corner $$corner \
-				2>&1 | tee build/crossings/$$bench.$$corner.log || exit 1; \
+				2>&1 | tee build/crossings/$$bench.$$corner.log || status=1; \
 		done; \
-	done
+	done; \
+	grep -h "^row" build/crossings/*.log; exit $$status
 
 # fdcfoa_core drawn from the netlists, with its lvs schematic and the corestb guesses
 layout: | $(VENV)/bin/python
