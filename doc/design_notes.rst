@@ -512,7 +512,31 @@ No operating point at slow_hot on the extracted core
    every node to ground (rshunt) in every testbench of the filter, with which the transient
    operating point succeeds in 66 s. Its current is at most 3.6 nA a node, and it moves the
    -3 dB frequency at tt by 0.05 % (``signoff sim signoff/kawlpf.toml ac --corner tt``, with
-   and without it). Newton still fails there, so the cause is open.
+   and without it). Newton still fails there; the entry below finds the cause.
+
+Newton failed on the extracted core for want of two guesses
+   Cause: with the supply threshold taken out of a copy of the extracted netlist, Newton
+   found the slow_hot operating point at once, and a dc sweep of temperature from 95 to
+   125 C on the whole filter converged at every step, so the point exists and only the start
+   was at fault. Exact guesses on every named net of the solution did not converge either,
+   while the same guesses plus the two internal substrate nodes of each of the threshold's
+   HBTs (the kit's npn13G2 ties them to vss through a few hundred Ohm) did. Fix:
+   ``scripts/make_nodeset.py`` also writes those nodes (0 V). The ac testbench then solves by
+   Newton at all four corners with no transient fallback: 12 s for the four
+   (``signoff sim signoff/kawlpf.toml ac``, f3db 4.2612, 3.4909, 3.5797 and 5.2557 MHz), and
+   stb and corestb find their point at slow_hot (``signoff sim ... stb --corner slow_hot``,
+   ``signoff sim signoff/fdcfoa_core.toml corestb --corner slow_hot``). Mismatch samples at
+   slow_cold still fall back on the transient operating point (10 psrr samples, design run),
+   and so do the crossings at 125 C with bcs passives and at ff, 2.7 V and 125 C.
+
+The start-up reference was taken at 0 V
+   Cause: startup.sp takes each op-amp's healthy supply current from an operating point at
+   the final supply, with the supply source written as its ramp. On the extracted core Newton
+   failed there and the transient fallback used the ramp's value at t = 0, so the reference
+   was 17 nA with vdd at 0 V, no case could settle against it, and case 4 started from 0 V
+   (design run at tt, -40 C). Fix: the ramp starts at vdd for that operating point, each case
+   sets its own start, and the testbench says when the reference draws under 0.3 mA. The
+   reference is now 1.01 mA per op-amp.
 
 Operating points took 15 minutes on the extracted core
    Cause: ngspice's default sparse solver on the extracted core (526 devices, 3212 coupling

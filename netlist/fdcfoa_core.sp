@@ -15,7 +15,7 @@ xczn zn vss cap_cmim w=51.6u l=51.6u $ 4 pf
 
 * common-mode loops
 xcmx xp xn vcm cmxo vdd vss nbias pbias cmfb
-xcmz zp zn vcm cmzo vdd vss nbias pbias cmfb
+xcmz zp zn vcm cmzo vdd vss nbias pbias cmfb_z
 xcmo op on vcm cmoo vdd vss nbias pbias cmfb
 
 * estimated wire loads

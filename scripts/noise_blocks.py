@@ -27,7 +27,7 @@ PASSIVES = [
 # counts as core<n>
 CORE = re.compile(r"xdut\.xa([12])\.xcore\.([a-z0-9]+)[._]")
 CORE_BLOCKS = {"xfdb1": "fdb_in", "xfdb2": "fdb_out", "xmirror": "xzmirror", "xcmx": "cmfb",
-               "xcmz": "cmfb", "xcmo": "cmfb", "xbias": "bias", "xczp": "cz", "xczn": "cz"}
+               "xcmz": "cmfb_z", "xcmo": "cmfb", "xbias": "bias", "xczp": "cz", "xczn": "cz"}
 CORE_PATH = re.compile(r"xdut\.xa([12])\.")
 
 # ngspice's own summary vectors
