@@ -98,7 +98,9 @@ Common-mode feedback
    resistors (by calculation 1.5 uA at 0.6 V differential, a third of the follower current) bypassed by
    300 fF, and delivers a current. A degenerated pair sets the loop speed and an integrating
    path removes the static error. Its output is the gate of a diode whose current the buffers
-   and the Z mirror copy with short (2 um by 0.5 um) PMOS units.
+   and the Z mirror copy with short (2 um by 0.5 um) PMOS units. The Z loop has a cell of its
+   own, cmfb_z, with a quarter of the pair's degeneration (26 kOhm against 105 kOhm), see
+   The Z loop loses its margin to wiring.
 
 X-to-Z mirror
    The published FDCFOA copies the input buffer's output current with plain mirrors. Here the
@@ -119,16 +121,18 @@ Riso
    the ADC's 3 pF out of the op-amp loop.
 
 Gain resistors and the network
-   The gains are set by Rf = 1.2 kOhm and Rg. The X pin shows about 100 kOhm per side (design
+   The gains are set by Rf = 1.5 kOhm and Rg. The X pin shows about 100 kOhm per side (design
    run), because the output devices of the input buffer see the X swing on their drains while
    the cascoded replicas do not, so Rg is sized with it. The op-amps' finite bandwidth raises
    the Q of both sections. Section 2 takes it out with a lower gain (K2 = 1.89 against the
    ideal 2.235), and section 1 carries the gain that section 2 gives up (K1 = 1.38 against
    1.152) at its own Q of 0.54, because its C1 is 0.82 of Cg (6.15 pF against 7.5 pF). The
-   other six capacitors are 7.5 pF units. The Sallen-Key resistors are 4.26 kOhm in section 1
-   (the first one 100 Ohm less for the source) and 3.86 kOhm in section 2, which centre the
-   -3 dB frequency at 4.261 MHz with 8.21 dB of gain and 0.035 dB of peaking
-   (``signoff sim signoff/kawlpf.toml ac --corner tt``, extracted core).
+   other six capacitors are 7.5 pF units. The Sallen-Key resistors are 4.21 kOhm in section 1
+   (the first one 100 Ohm less for the source) and 3.82 kOhm in section 2, which centre the
+   -3 dB frequency at 4.261 MHz with 8.21 dB of gain and 0.13 dB of peaking
+   (``signoff sim signoff/kawlpf.toml ac --corner tt``, extracted core). Rf was 1.2 kOhm
+   until the differential margins on the drawn core asked for 1.5 kOhm (see Differential
+   margins on the drawn core).
 
 The drawn core
 --------------
@@ -544,7 +548,7 @@ Operating points took 15 minutes on the extracted core
    needed, over 15 minutes. Fix: klu in every testbench of the filter (the ac testbench then
    takes 10 s at tt), and no more fingers in the layout than matching needs.
 
-The Z loop loses its margin to wiring (open)
+The Z loop loses its margin to wiring
    Cause: core_pm_cm is set by the Z common-mode loop, which keeps 73 to 82 degrees on the
    schematic but 38.5 to 47.3 on the extracted core. With every coupling capacitor turned
    into a capacitor to ground the loop keeps 63.6 degrees at tt, so the couplings, mostly
@@ -553,14 +557,36 @@ The Z loop loses its margin to wiring (open)
    29.0 degrees, Z's consumers moved next to Cz so that Z no longer crosses the input
    buffer's rows gave 40.9, and the metal3 and metal4 pitch doubled to 1.6 um gave 47.2.
    The loop needs more margin on the schematic, so that the wiring still leaves 55 degrees.
+   Fourth attempt and fix: the loop's margin was set by its PI zero, not by the wiring alone.
+   On copies of the extracted netlist of corestb, the cmz cell's degeneration at half and a
+   quarter of 105 kOhm gave 72.9 and 88.7 degrees at tt (62.5 and 90.3 at fast_cold), while
+   halving it in all three cells cost the O loop its margin (51.2 degrees) and doubling it
+   took the Z loop to 23.1 (design runs). The Z loop now has its own cell, cmfb_z in
+   netlist/cmfb.sp, with 26 kOhm. On the redrawn core core_pm_cm is 70.9 to 76.9 degrees,
+   set by the O loop, with the Z loop at 86.7 to 106.6 (``signoff run
+   signoff/fdcfoa_core.toml``, SIGNOFF PASS). In the filter every common-mode margin is 63.1
+   degrees or more, and the in-phase rows, which were open, read -10.9 to -14.8 dB
+   (``signoff sim signoff/kawlpf.toml ac stb``).
 
-The in-phase X loop of op-amp 1 (open)
+Differential margins on the drawn core
+   Cause: the wiring took about 10 degrees from both differential loops, 41.4 to 45.0 degrees
+   against 45 (CI run). A larger Cz raised pm_dm1 (47.3 degrees at tt with 5 pF) but not
+   pm_dm2 (44.4). Rf of 1.5 kOhm instead of 1.2 (Rg scaled with it, so the gains stay) gave
+   48.4 to 49.3 and 45.2 to 46.2 degrees, and 0.8 pF instead of 0.6 in fdb_in's compensation
+   added about half a degree to pm_dm2 (design runs of stb on copies of the extracted
+   netlist). Fix: both, with the Sallen-Key resistors 1.2 % lower for the lower op-amp
+   bandwidth. pm_dm1 is 48.7 to 49.5 and pm_dm2 45.4 to 46.5 degrees (``signoff sim
+   signoff/kawlpf.toml ac stb``, extracted core). pm_dm2 keeps only 0.4 degrees at slow_hot.
+
+The in-phase X loop of op-amp 1
    Cause: the loop X, Rf, O, C1, Y, fdb_in, X in common mode peaks where the common-mode
    loops give up. The first-cut buffers gave +9.0 dB at slow_hot and +8.4 at slow_cold
    (CI run of the first cut). The new fdb_in, whose tails stay in saturation, gave -0.12 and
    -2.3 dB (design runs of stb on the schematic). On the extracted core with Cz of 4 pF it
    reads -3.8 dB at tt, +1.0 at slow_cold and -3.4 at fast_cold (CI run). The row asks for
-   -6 dB at every corner.
+   -6 dB at every corner. Fix: the Z loop's own cmfb cell (see The Z loop loses its margin to
+   wiring), after which the peak is -10.9 to -14.8 dB (``signoff sim signoff/kawlpf.toml
+   stb``, extracted core).
 
 The extracted core loses margin and finds wrong states (open)
    Cause: the core's wiring. On the extracted core the differential loops keep 41.4 to 45.0
