@@ -12,10 +12,10 @@ cvcm vcm 0 20p
 * section 2 of kawlpf, fed from a quiet section 1 held at vcm
 vo1p o1p vcm dc 0
 vo1n o1n vcm dc 0
-xr2ap o1p a2p 0 rppd w=2u l=29.23u
-xr2an o1n a2n 0 rppd w=2u l=29.23u
-xr2bp a2p y2p 0 rppd w=2u l=29.23u
-xr2bn a2n y2n 0 rppd w=2u l=29.23u
+xr2ap o1p a2p 0 rppd w=2u l=29.07u
+xr2an o1n a2n 0 rppd w=2u l=29.07u
+xr2bp a2p y2p 0 rppd w=2u l=29.07u
+xr2bn a2n y2n 0 rppd w=2u l=29.07u
 xc2p a2p o2p cap_cmim w=70.66u l=70.66u
 xc2n a2n o2n cap_cmim w=70.66u l=70.66u
 xcg2p y2p 0 cap_cmim w=70.66u l=70.66u

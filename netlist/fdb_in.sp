@@ -92,8 +92,8 @@ xfloat_ref_deg float_ref_deg vss vss rppd w=1u l=116u $ twice float_deg_p
 xfloat_ref_feed float_gate pbias vdd vdd sg13_hv_pmos w=8u l=2u $ pbias unit, 10 ua
 
 * compensation
-xcomp_p drain_p op cap_cmim w=23.1u l=23.1u $ about 0.8 pf, with rf of 1.5 kohm the second differential loop keeps 45.7 degrees on the drawn core
-xcomp_n drain_n on cap_cmim w=23.1u l=23.1u $ same as comp_p
+xcomp_p drain_p op cap_cmim w=20u l=20u $ about 0.6 pf; 0.8 pf gave half a degree of differential margin and cost 2.4 db of thd at slow_cold
+xcomp_n drain_n on cap_cmim w=20u l=20u $ same as comp_p
 
 * start-up clamp
 * With the outputs near vss the feedback pair is cut off and the gate nodes settle high, which

@@ -57,8 +57,8 @@ xm15 on gpn vdd vdd sg13_hv_pmos w=12u l=0.5u $ interface size, 80 uA
 xm16 on gnn vss vss sg13_hv_nmos w=4u l=0.5u $ interface size, 80 uA
 
 * compensation
-xcomp_p drain_p op cap_cmim w=13u l=13u $ about 0.26 pF
-xcomp_n drain_n on cap_cmim w=13u l=13u $ same as comp_p
+xcomp_p drain_p op cap_cmim w=11.5u l=11.5u $ about 0.2 pF; 0.26 pF left the second differential loop under 45 degrees on the drawn core
+xcomp_n drain_n on cap_cmim w=11.5u l=11.5u $ same as comp_p
 
 * clamp
 * With the output near vss the feedback pair is off and the gate nodes take in more than they
