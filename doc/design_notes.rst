@@ -18,8 +18,11 @@ schematic, at tt (3.3 V, 27 C) unless a corner is named, and comes from one of t
      - what it is
    * - CI run
      - ``signoff run signoff/kawlpf.toml`` and ``signoff run signoff/fdcfoa_core.toml`` in the
-       fresh-clone CI run of 2026-12-24 (commit 91b6b2c, whose circuits and testbenches the
-       present sources keep), the runs of the README's results
+       fresh-clone CI run of 2026-12-24 on commit 91b6b2c, before the Z loop's own cmfb cell,
+       the HBT guesses and the new compensation; entries written before those changes cite it
+   * - final CI run
+     - the same commands in the fresh-clone CI run of 2026-12-24 on commit 3b2f446, whose
+       circuits and testbenches the present sources keep; the runs of the README's results
    * - named ``signoff sim``
      - the command given beside the figure, on the present sources unless the entry says
        that a copy was modified
@@ -127,9 +130,9 @@ Gain resistors and the network
    the Q of both sections. Section 2 takes it out with a lower gain (K2 = 1.89 against the
    ideal 2.235), and section 1 carries the gain that section 2 gives up (K1 = 1.38 against
    1.152) at its own Q of 0.54, because its C1 is 0.82 of Cg (6.15 pF against 7.5 pF). The
-   other six capacitors are 7.5 pF units. The Sallen-Key resistors are 4.21 kOhm in section 1
-   (the first one 100 Ohm less for the source) and 3.82 kOhm in section 2, which centre the
-   -3 dB frequency at 4.261 MHz with 8.21 dB of gain and 0.13 dB of peaking
+   other six capacitors are 7.5 pF units. The Sallen-Key resistors are 4.19 kOhm in section 1
+   (the first one 100 Ohm less for the source) and 3.80 kOhm in section 2, which centre the
+   -3 dB frequency at 4.265 MHz with 8.20 dB of gain and 0.10 dB of peaking
    (``signoff sim signoff/kawlpf.toml ac --corner tt``, extracted core). Rf was 1.2 kOhm
    until the differential margins on the drawn core asked for 1.5 kOhm (see Differential
    margins on the drawn core).
@@ -238,6 +241,54 @@ fdb_in of op-amp 1 is the largest part of the op-amps' noise, as the split of th
 expected. Its pairs and degeneration halves share it with the sinks, whose noise stays common
 mode (R19 of the design review). One rppd alone in .noise gives 4kTR within 0.01 % at tt and
 slow_hot (rppd_noise row, CI run), so the resistors' lines are 4kTR at their values.
+
+Crossings outside the four corners
+----------------------------------
+
+``make crossings`` runs the shortest testbenches (ac, fdbcm, fdbstep, stb, iq, noise) at
+four crossings that the corners leave out: ss at 3.6 V and -40 C with wcs passives
+(ss_cold_3v6), ff at 2.7 V and 125 C with bcs passives (ff_hot_2v7), ss at 2.7 V and 125 C
+with bcs passives (ss_bcs), and ff at 3.6 V and -40 C with wcs passives (ff_wcs). It was run
+once, on the netlists of f3cd1b6 (fdb_in's compensation at 0.8 pF, fdb_out's at 0.26 pF,
+Rf 1.5 kOhm), and stopped for want of time after the first stb case; the present netlists
+differ in those two capacitors and by 0.6 % in the Sallen-Key resistors, and were not run.
+What it gave, failures too:
+
+.. list-table::
+   :header-rows: 1
+
+   * - testbench
+     - ss_cold_3v6
+     - ff_hot_2v7
+     - ss_bcs
+     - ff_wcs
+   * - ac: gain, f3db, peaking
+     - 8.20 dB, 3.559 MHz, 0.13 dB
+     - no operating point
+     - start-up latch (no -3 dB point)
+     - 8.20 dB, 3.548 MHz, 0.12 dB
+   * - fdbcm: fdb_cmgain
+     - no operating point
+     - -25.3 dB
+     - -25.5 dB
+     - -27.2 dB
+   * - fdbstep: fdb_overshoot
+     - buffers do not respond
+     - buffers do not respond
+     - buffers do not respond
+     - buffers do not respond
+   * - stb: worst margins
+     - cm 72.0, dm 48.3 degrees; in-phase -14.3 dB
+     - not reached
+     - not reached
+     - not reached
+
+At both 125 C crossings with bcs passives the filter's operating point is not found by
+Newton, and the transient fallback either fails or lands in the start-up latch (at ss_bcs
+the threshold has released, enable is at 2.70 V, and O2 sits at 0 V; design run of op on a
+copy of the ac testbench). fdbstep's op-amps sit in the latch at every crossing. These are
+the failures of The filter does not start on the drawn core, and the crossings stay in the
+pending list until they are run again with it mended.
 
 Design failures
 ---------------
@@ -564,9 +615,11 @@ The Z loop loses its margin to wiring
    took the Z loop to 23.1 (design runs). The Z loop now has its own cell, cmfb_z in
    netlist/cmfb.sp, with 26 kOhm. On the redrawn core core_pm_cm is 70.9 to 76.9 degrees,
    set by the O loop, with the Z loop at 86.7 to 106.6 (``signoff run
-   signoff/fdcfoa_core.toml``, SIGNOFF PASS). In the filter every common-mode margin is 63.1
-   degrees or more, and the in-phase rows, which were open, read -10.9 to -14.8 dB
-   (``signoff sim signoff/kawlpf.toml ac stb``).
+   signoff/fdcfoa_core.toml``, SIGNOFF PASS), and with the final compensation (see
+   Differential margins on the drawn core) 64.7 to 71.5, with the Z loop at 89.1 to 104.0
+   (the same command). In the filter every common-mode margin is 57.4 degrees or more, and
+   the in-phase rows, which were open, read -11.0 to -15.3 dB (``signoff sim
+   signoff/kawlpf.toml ac stb``).
 
 Differential margins on the drawn core
    Cause: the wiring took about 10 degrees from both differential loops, 41.4 to 45.0 degrees
@@ -574,9 +627,25 @@ Differential margins on the drawn core
    pm_dm2 (44.4). Rf of 1.5 kOhm instead of 1.2 (Rg scaled with it, so the gains stay) gave
    48.4 to 49.3 and 45.2 to 46.2 degrees, and 0.8 pF instead of 0.6 in fdb_in's compensation
    added about half a degree to pm_dm2 (design runs of stb on copies of the extracted
-   netlist). Fix: both, with the Sallen-Key resistors 1.2 % lower for the lower op-amp
-   bandwidth. pm_dm1 is 48.7 to 49.5 and pm_dm2 45.4 to 46.5 degrees (``signoff sim
-   signoff/kawlpf.toml ac stb``, extracted core). pm_dm2 keeps only 0.4 degrees at slow_hot.
+   netlist). Both were taken, with the Sallen-Key resistors 1.2 % lower for the lower op-amp
+   bandwidth: pm_dm1 48.7 to 49.5 and pm_dm2 45.4 to 46.5 degrees (``signoff sim
+   signoff/kawlpf.toml ac stb``, extracted core), but the fresh-clone CI run of f3cd1b6 then
+   read thd -42.7 dBc at slow_cold against -45, where it had been -45.2. On copies of the
+   extracted thd testbench the 0.8 pF alone cost the 2.4 dB (Rf of 1.2, 1.35 and 1.5 kOhm
+   with 0.6 pF gave -45.1, -45.1 and -45.0 dBc), while with 0.6 pF pm_dm2 fell to 44.9 at
+   slow_hot; Riso of 350 and 500 Ohm did not move it (44.8). fdb_out's compensation of 0.16,
+   0.2, 0.26 (as built), 0.33 and 0.42 pF gave pm_dm2 47.0, 46.0, 44.9, 42.4 and 39.8 degrees
+   at slow_hot, with pm_cmo2 59.5, 62.4, 64.9, 70.7 and 76.0 (54.5 and 57.6 at fast_cold for
+   the two smallest), and thd at slow_cold kept -45.1 (design runs). Fix: Rf of 1.5 kOhm,
+   fdb_in's compensation back at 0.6 pF, fdb_out's at 0.2 pF, and the Sallen-Key resistors
+   retuned (4.19 and 3.80 kOhm). pm_dm1 is 50.0 to 50.8 and pm_dm2 46.0 to 47.1 degrees,
+   the common-mode margins 57.4 degrees or more, and thd -45.1 dBc at slow_cold
+   (``signoff sim signoff/kawlpf.toml ac stb thd``, extracted core). Both the thd row at
+   slow_cold and pm_cmo2 at fast_cold keep little margin (0.1 dB and 2.4 degrees). In the
+   final CI run the smaller fdb_out capacitor raised fdb_overshoot at tt from 8.8 to 14.2 %
+   (limit 15), and the offset sigma at tt, a stretch row, is 9.2 mV against 4.9 with Rf of
+   1.2 kOhm (27 samples then, 30 now): the X pin's current offset reaches the output
+   through Rf, and the larger Rf is the likely cause; it was not run apart.
 
 The in-phase X loop of op-amp 1
    Cause: the loop X, Rf, O, C1, Y, fdb_in, X in common mode peaks where the common-mode
@@ -588,16 +657,42 @@ The in-phase X loop of op-amp 1
    wiring), after which the peak is -10.9 to -14.8 dB (``signoff sim signoff/kawlpf.toml
    stb``, extracted core).
 
-The extracted core loses margin and finds wrong states (open)
-   Cause: the core's wiring. On the extracted core the differential loops keep 41.4 to 45.0
-   degrees against 53 on the schematic, and the Z loops 36.2 to 45.9 (CI run). With the
-   transient operating point, which ngspice falls back on for most mismatch samples at
-   slow_cold and slow_hot, 16 and 17 of 30 psrr samples land in a state whose gain is -114
-   to +28 dB, the buffers inside the op-amps of fdbstep do not respond at slow_hot,
-   slow_cold and fast_cold, stb finds no operating point at slow_hot, and the 10 us ramp of
-   startup does not settle within its 25 us window. The schematic meets all of these. The
-   margin has to be won on the schematic first (the Z loop and the differential loop), and
-   the core drawn again with Z and the pair drains shielded from each other.
+The extracted core loses margin and finds wrong states
+   Cause: the core's wiring took margin from the Z and differential loops (mended above),
+   and Newton failed at 125 C (mended by the guesses on the HBTs' substrate nodes). The wrong
+   states that the transient fallback found are the start-up latch of the entry below: a
+   mismatch sample that Newton does not solve still falls back on ngspice's transient
+   operating point, which steps the supply on and runs a short transient, and on the drawn
+   core that transient ends inside the latch.
+
+The filter does not start on the drawn core (open)
+   Cause: on the extracted core at tt, 2.7 V and -40 C, op-amp 1 sits in the state with its
+   feedback pair cut off (X and O at 0 V, Z at 10 mV), and op-amp 2, whose Y follows O1,
+   sits there with both of its pairs off. fdb_in's clamp frees op-amp 1 only when its input
+   tail has risen with vcm, about 4 us after a dead start. X, Z and O then run to the upper
+   rail (2.65 V), because the X loop's integrator has wound down to 0.09 V against its
+   working 1.5 V, and on the way back down op-amp 1 falls into the latch again. The cycle
+   repeats every 5 to 15 us; in 25 us the filter never settles, in the 10 us ramp (case 1),
+   the dead start (case 3) or a 60 us run of case 1 (design runs of copies of the start-up
+   testbench, extracted core, with waveforms of X, Z, O, the tails, the clamp gate, the gate
+   nodes and the integrators). The schematic passes through the same latch for 3.5 us and
+   then settles (design run, case 1), so the margin is small there too. The clamp sinks 150
+   uA at most (1 uA of excess through a 150 to 1 mirror), just over the pair current that
+   the plan asks it to exceed, and only when fully steered; in the latch it reaches 0.36 to
+   0.68 V on its gate, under that. Attempts, each on a copy of the extracted netlist with
+   the 10 us ramp or the dead start:
+
+   - first: the clamp's sense current 10 uA and its bleeder 6 uA, so up to 4 uA of excess:
+     op-amp 1 leaves the latch at 4 us, swings rail to rail and is back in it at 20 us;
+   - second: also 20 kOhm degeneration in the sense pair and a 7 uA bleeder: leaves at 4 us,
+     wanders with Z1 near 2.5 V until 12 us, and is back in the latch at 15 us;
+   - third: the Z loop's own cmfb cell (kept, for its margin): the cycle is unchanged, so the
+     Z loop is not its cause.
+
+   The row stays in pending with no figure. The next step is anti-windup on the X loop's
+   integrator together with a clamp that holds X above the cut-off of the feedback pair
+   rather than freeing it after the fact. The planted start-up fault cannot be counted as
+   caught while the row itself fails.
 
 The 10 MHz rejection at fast_cold
    Cause: with f3db at 5.26 MHz at fast_cold (the RC product's low corner), the 10 MHz tone
@@ -607,13 +702,15 @@ The 10 MHz rejection at fast_cold
    corner. The response also rises to about -26 dB near 35 MHz (doc/plots/response_tt.png),
    near the op-amps' loop crossover. Open.
 
-Continuous integration takes 55 minutes on the extracted core (open)
-   Cause: most of the time goes to operating points that ngspice finds only through its
-   transient fallback: psrr's 120 mismatch samples, offset's 30, and the start-up bench,
-   which runs into its 12 minute limit at every corner, once clean and once with the planted
-   fault. A fresh clone took 3304 s (CI run of 2026-12-24). The psrr and offset runs are held
-   to 6 minutes and startup to 12 so that CI ends. The fix belongs with the wrong operating
-   points above.
+Continuous integration takes 50 minutes on the extracted core (open)
+   Cause: the start-up bench, which runs into its 12 minute limit at every corner, once clean
+   and once with the planted fault, and the mismatch samples that Newton does not solve and
+   that fall back on the transient operating point. A fresh clone took 3304 s (CI run of
+   91b6b2c). With the guesses on the HBTs' substrate nodes the nominal corners and most
+   fast_cold and tt samples solve by Newton, but the spec stage of the fresh-clone run of
+   f3cd1b6 still took 2555 s and the faults stage 727 s, with other runs sharing the machine,
+   and the final CI run 2979 s in all (spec 2198 s, faults 727 s). The fix belongs with the
+   start-up latch.
 
 noise gave no figure with klu
    Cause: ngspice's noise analysis does not run with klu, so the first run of the filter on

@@ -7,7 +7,8 @@ real loads and parasitics. A second reading of the plan later added S1 and S2. E
 below was accepted, and its fix is part of the design. The figures in the failing-case and
 fix columns are the review's hand estimates. R11 to R22 come from the review of the revised
 plan. The last column says which run covers the finding and whether that run has been made;
-its figures are from the CI run of 2026-12-24 on the extracted core unless it says otherwise.
+its figures are from the fresh-clone CI run of commit 3b2f446 (2026-12-24) on the extracted
+core unless it says otherwise.
 
 .. list-table::
    :header-rows: 1
@@ -26,9 +27,11 @@ its figures are from the CI run of 2026-12-24 on the extracted core unless it sa
      - Riso of 250 Ohm (rppd) per side between op-amp 2's outputs and outp/outn, after Rf
        and C1. The ADC pole near 180 MHz costs under 0.1 % of the -3 dB frequency.
      - pm_dm2 (stb) and fdb_overshoot (fdbstep, loaded with Riso and the ADC) at every
-       corner. CI run: pm_dm2 43.9 to 45.0 degrees at tt, slow_cold and fast_cold, under the
-       45 of the row, and no operating point at slow_hot; fdb_overshoot 8.8 % at tt and no
-       figure at the other corners (see the design notes). Open.
+       corner. CI run: pm_dm2 46.0 to 47.1 degrees at every corner, met, after Rf of 1.5 kOhm
+       and 0.2 pF of compensation in fdb_out; fdb_overshoot 14.2 % at tt, met (8.8 % with
+       fdb_out's earlier 0.26 pF); at the other corners the op-amps inside the testbench sit in
+       the start-up latch after ngspice's transient fallback, so there is no figure (see the
+       design notes).
    * - R2
      - A buffer whose pairs follow the input common mode makes O follow Z, and the loop
        X, Rf, Z, O has a gain of Rz/Rf of about 300. cmfb_o then moves O by about 1/300 and
@@ -40,8 +43,9 @@ its figures are from the CI run of 2026-12-24 on the extracted core unless it sa
      - Own row fdb_cmgain (fdbcm), own rows inphase_x1 and inphase_x2 (stb, peak of the
        in-phase loop through the x pins, at most -6 dB), and the six pm_cm rows. CI run:
        fdb_cmgain -20.8 to -28.2 dB, met at every corner (both buffers, schematic); inphase_x1
-       -3.8 to +1.0 dB and inphase_x2 -6.2 to -2.1 dB miss, and the Z loops keep 36.2 to 45.9
-       degrees. Open.
+       -11.0 to -15.3 dB and
+       inphase_x2 -12.5 to -13.7 dB, met; the common-mode margins 57.4 degrees or more, met,
+       with the Z loop on its own cmfb cell (see the design notes).
    * - R3
      - Cg split as C/2 across y+ and y- removes the only common-mode pole at y. The path
        O, C1, a, R, y, fdb1, X, O then has a common-mode loop gain of 0.91 to 0.94 near
@@ -55,9 +59,9 @@ its figures are from the CI run of 2026-12-24 on the extracted core unless it sa
        1 MHz fundamental is never computed and reject_db has no value.
      - major
      - nfreqs set to 11 in the tran bench.
-     - main_reject_tt and main_reject. CI run: main_reject_tt 25.1 dB, met; main_reject
-       25.1 to 31.0 dB at tt, slow_hot and slow_cold, and 18.5 dB at fast_cold, missed (see
-       the design notes).
+     - main_reject_tt and main_reject. CI run: main_reject_tt 26.0 dB, met; main_reject 26.0 to
+       32.1 dB at tt, slow_hot and slow_cold, and 19.2 dB at fast_cold, missed (see the design
+       notes).
    * - R5
      - A 10 us supply ramp couples tens of nA into the bias gates, which starts a
        self-biased loop whose start-up branch is cut, so a ramp-only bench passes a dead
@@ -72,8 +76,9 @@ its figures are from the CI run of 2026-12-24 on the extracted core unless it sa
      - startup at every corner, and the fault tests/faults/startup_cut.patch. The dead
        start is a 10 ns supply step, and a fourth case holds X and O at 0 V with switches of
        the testbench. On the schematic startup gave 1.5 to 3.2 us and caught the fault (design
-       runs). CI run: on the extracted core the 10 us ramp does not settle within 25 us and
-       the 1 ms ramp runs past the bench's time limit, so the row and the fault are open.
+       runs). CI run: no figure at any corner; on the extracted core the filter falls back into
+       the feedback-pair-off state after each exit (design runs, see the design notes), so
+       the row and the fault are open.
    * - R6
      - Counting the start-up time from the end of the ramp gives no value or a negative
        one, because the bias regenerates near 1.3 to 1.6 V and settles during the ramp.
@@ -89,9 +94,8 @@ its figures are from the CI run of 2026-12-24 on the extracted core unless it sa
      - 4.265 MHz +- 0.5 % at tt with Rs, wire loads and the op-amps in place; op-amp
        bandwidth, K2 error and y-node capacitance together within +- 1.0 % between tt and
        each extreme.
-     - f3db at slow_hot and fast_cold, and model_f3db. f3db is 4.261 MHz at tt (``signoff
-       sim signoff/kawlpf.toml ac --corner tt``); CI run: 3.49 MHz at slow_hot, 3.58 at
-       slow_cold and 5.26 at fast_cold, met. model_f3db is not built yet.
+     - f3db at slow_hot and fast_cold, and model_f3db. CI run: f3db 4.265 MHz at tt, 3.49 at
+       slow_hot, 3.58 at slow_cold and 5.26 at fast_cold, met. model_f3db is not built yet.
    * - R8
      - The noise budget has about 2 % margin at slow_hot. The resistors take 42.1 nV,
        op-amp noise is amplified by 1.26 and 1.16, and flicker of 1 um devices adds about
@@ -99,8 +103,7 @@ its figures are from the CI run of 2026-12-24 on the extracted core unless it sa
      - major
      - Budget at slow_hot: both op-amps together at most 24 nV; pair gm of 1.2 mS with
        L of 1 um or more; Z replicas at Vov of 0.4 V or more; 0.2 mA more supply budget.
-     - noise at slow_hot. 31.5 nV/rtHz at tt and 40.5 at slow_hot, met (``signoff sim
-       signoff/kawlpf.toml noise`` on the present sources).
+     - noise at slow_hot. CI run: 32.1 nV/rtHz at tt and 41.1 at slow_hot, met.
    * - R9
      - The level shift drawing its current from the supply, as in equation 4, spreads by
        over ten times between slow_cold and fast_cold and is likely cut off at slow_cold,
@@ -110,8 +113,8 @@ its figures are from the CI run of 2026-12-24 on the extracted core unless it sa
        the loads at each gp node) and their gates come from the class-AB replica in the
        bias cell.
      - fdb_overshoot and pm_dm1, pm_dm2 at slow_cold; the crossing runs. CI run: pm_dm1
-       42.8 and pm_dm2 45.0 degrees at slow_cold; fdb_overshoot has no figure there (see R1).
-       The crossing runs (make crossings) are built but were not made.
+       50.8 and pm_dm2 47.1 degrees at slow_cold, met; fdb_overshoot has no figure there (see R1). The
+       crossing runs (make crossings) were made in part on an earlier netlist (design notes).
    * - R10
      - A mismatch sample whose operating point lands in the zero-current state, or with a
        loop at a rail, passes supply ripple only through symmetric capacitance, so PSRR
@@ -120,8 +123,9 @@ its figures are from the CI run of 2026-12-24 on the extracted core unless it sa
      - Each psrr and offset sample measures its own 100 kHz gain and prints no figure
        unless it lies within 7.9 to 8.5 dB.
      - psrr and offset_stretch. CI run: the guard holds back every sample whose 100 kHz
-       gain is off. On the extracted core 16 of 30 slow_cold and 17 of 30 slow_hot samples
-       land in such a state, so psrr is open (see the pending list).
+       gain is off. On the extracted core 14 of 30 slow_cold and 12 of 30 slow_hot samples
+       land in such a state (the start-up latch, reached through ngspice's transient
+       fallback), so psrr is open (see the pending list).
    * - S1
      - A common mode that leaves its band after a dead start and latches near a rail
        gives its last exit as the start-up time, and the supply current, compared with
@@ -142,8 +146,9 @@ its figures are from the CI run of 2026-12-24 on the extracted core unless it sa
        replicas: Z held at vcm by the testbench so the current feedback loop is open, y
        stepped with x read, then z stepped with o read. The worst overshoot of both edges
        of all five cases is the figure.
-     - fdb_overshoot. Built. CI run: 8.8 % at tt; at the other corners the cases inside the
-       op-amps find an operating point where the buffers do not respond (see R1).
+     - fdb_overshoot. Built. CI run: 14.2 % at tt, met (8.8 % with fdb_out's earlier 0.26 pF);
+       at the other corners the op-amps inside the testbench sit in the start-up latch after
+       ngspice's transient fallback, so there is no figure (see R1).
    * - R11
      - The first cut's 12/2 um pairs at 40 uA need a gate-source voltage of 1.15 V at ss and
        -40 C, so at 2.7 V the tails sit at 0.28 to 0.31 V, out of saturation, and the
@@ -151,16 +156,18 @@ its figures are from the CI run of 2026-12-24 on the extracted core unless it sa
      - major
      - Two buffers with wide pairs in moderate inversion and rppd for range (fdb_in and
        fdb_out); tails at 0.3 V or more at 2.7 V.
-     - fdbcm on both buffers and thd at every corner. CI run: fdb_cmgain -20.8 to -28.2 dB at every corner (both buffers, schematic), and
-       tail_min_v of op-amp 2 0.31 V at slow_cold and 0.37 to 0.39 V elsewhere, at 2.7 V.
+     - fdbcm on both buffers and thd at every corner. CI run: fdb_cmgain -20.8 to -28.2 dB, met
+       at every corner (both buffers,
+       schematic), and tail_min_v of op-amp 2 0.32 V at slow_cold and 0.38 to 0.39 V
+       elsewhere, at 2.7 V.
    * - R12
      - At slow_cold and 2.7 V op-amp 2's Z swings +-0.556 V differential at a 1 Vpp output,
        where the first cut's output buffer steers fully (-29 dBc at the output).
      - major
      - fdb_out sized for a full-steering range of about +-0.7 V (192/1 um pairs, split 60 uA
        tails, 5.7 kOhm halves).
-     - thd at every corner. CI run: thd at 2.7 V -53.9 dBc at tt, -55.1 at slow_hot, -45.2 at slow_cold and -53.0 at
-       fast_cold, met.
+     - thd at every corner. CI run: thd at 2.7 V -53.6 dBc at tt, -55.1 at slow_hot, -45.1 at
+       slow_cold and -52.8 at fast_cold, met (0.1 dB of margin at slow_cold).
    * - R13
      - The first cut's nine short cmc units per gate node gave 34 % of the filter's noise
        power at tt, more than the pairs.
@@ -168,7 +175,7 @@ its figures are from the CI run of 2026-12-24 on the extracted core unless it sa
      - Quiet loads: long degenerated PMOS sources, cmc steering a quarter in fdb_in. fdb_out
        keeps more cmc units, because its noise is divided by the gain ahead of it.
      - noise at every corner, and the breakdown by block in the design notes. CI run:
-       noise met at every corner (25.4 to 40.5 nV/rtHz); fdb_out gives under
+       noise met at every corner (25.9 to 41.1 nV/rtHz); fdb_out gives under
        0.5 % of the noise power (schematic).
    * - R14
      - For a given range a pair's noise power goes as kT times range over tail current, so
@@ -176,7 +183,7 @@ its figures are from the CI run of 2026-12-24 on the extracted core unless it sa
        alone needs.
      - major
      - Larger unit capacitors and a smaller R; fdb_in on 140 uA tails with 1.0 kOhm halves.
-     - noise at every corner. CI run: noise 31.5 nV/rtHz at tt and 40.5 at slow_hot (see R8).
+     - noise at every corner. CI run: noise 32.1 nV/rtHz at tt and 41.1 at slow_hot (see R8).
    * - R15
      - Peaking of 0.45 to 0.53 dB put the 1 MHz transient gain at 8.46 dB at slow_hot,
        0.04 dB inside the main_gain row.
@@ -185,15 +192,16 @@ its figures are from the CI run of 2026-12-24 on the extracted core unless it sa
        the design takes it from a lower K2 with section 1 carrying the gain at its own Q
        (C1 at 0.82 of Cg), because the differential loop needed 4 pF at Z (see the design
        notes).
-     - peaking and main_gain at every corner. CI run: peaking 0.03 to 0.06 dB and main_gain 8.23 to 8.25 dB at every
-       corner, met.
+     - peaking and main_gain at every corner. CI run: peaking 0.08 to 0.14 dB and main_gain
+       8.24 to 8.29 dB at every corner, met.
    * - R16
      - A return ratio that crosses unity three times, as the X loops do through the
        Sallen-Key path, can have its worst margin at an earlier crossing than the last.
      - major
      - The worst margin over every unity crossing.
      - stb and corestb. Built; the method gives the last-crossing figure on a loop with one
-       crossing (design run).
+       crossing (design run). CI run: core_pm_cm 64.7 (fast_cold) to 71.5, set by the O loop,
+       with the Z loop at 89.1 to 104.0 degrees, met.
    * - R17
      - The first cut oscillated in common mode while the supply passed 1.6 to 2.2 V, so the
        1 ms ramp of startup stopped at its point limit and gave no figure.

@@ -18,67 +18,69 @@ Current Feedback Operational Amplifier" (Sections 2 and 3.2).
 
  FDCFOA (one drawn fdcfoa_core each):
           Y ─▶ fdb_in (input buffer) ─▶ X     gates of its output stage ─▶ xzmirror ─▶ Z (4 pF)
-          Z ─▶ fdb_out (output buffer) ─▶ O   cmfb on X, Z and O against vcm
+          Z ─▶ fdb_out (output buffer) ─▶ O   cmfb on X and O, cmfb_z on Z, against vcm
           bias cell, released by uvlo (supply threshold on the kit's HBT)
 ```
 
-R1 is 4.26 kOhm and R2 3.86 kOhm (rppd), C1 of section 1 is 6.15 pF and the other capacitors
-are 7.5 pF (cap_cmim), Rf is 1.2 kOhm. The design notes give the reasons.
+R1 is 4.19 kOhm and R2 3.80 kOhm (rppd), C1 of section 1 is 6.15 pF and the other capacitors
+are 7.5 pF (cap_cmim), Rf is 1.5 kOhm. The design notes give the reasons.
 
 ## Results
 
 The figures below are from the extracted core (kit transistors, rppd, cap_cmim and the
 capacitance of the drawn fdcfoa_core), made by `signoff run signoff/kawlpf.toml` in the
-fresh-clone CI run of 2026-12-24 on commit 91b6b2c (later commits change only the rppd_noise
-row's corners and reason, the documents, and the form of the testbenches' solver options); the noise row is from `signoff sim
-signoff/kawlpf.toml noise` at each corner on the same sources. A cross marks a figure that
-misses its limit, and "none" a run that gave no figure. Rows without a corner run only where
-the specification states them. psrr gives the worst of 30 mismatch samples at each corner, and
-offset_stretch the sigma of 30 samples at tt. Every row not yet met, and every part not built
-yet, is listed with its reason in `signoff/pending`.
+fresh-clone CI run of 2026-12-24 on commit 3b2f446 (later commits change only the documents
+and the reasons in the pending list). A cross marks a figure that misses its limit, and
+"none" a run that gave no figure. Rows without a corner run only where the specification
+states them. psrr gives the worst of the mismatch samples that gave a figure at each corner,
+and offset_stretch the sigma of 30 samples at tt. Every row not yet met, and every part not
+built yet, is listed with its reason in `signoff/pending`.
 
 | row | limit | unit | tt | slow_hot | slow_cold | fast_cold |
 |---|---|---|---|---|---|---|
-| gain | ≥ 7.9 and ≤ 8.5 | dB | 8.21 | 8.20 | 8.21 | 8.22 |
-| f3db | ≥ 3.4 and ≤ 5.4 | MHz | 4.26 | 3.49 | 3.58 | 5.26 |
-| peaking | ≤ 0.8 | dB | 0.035 | 0.057 | 0.045 | 0.022 |
-| thd (2.7 V) | ≤ -45 | dBc | -53.9 | -55.1 | -45.2 | -53.0 |
-| thd_stretch (2.7 V, stretch) | ≤ -55 | dBc | -53.9 ✗ | -55.1 | -45.2 ✗ | -53.0 ✗ |
-| noise | ≤ 50 | nV/rtHz | 31.5 | 40.5 | 29.9 | 25.4 |
-| psrr | ≥ 40 | dB | 53.1 (27 of 30) ✗ | 38.5 (13 of 30) ✗ | 7.7 (14 of 30) ✗ | 49.9 (28 of 30) ✗ |
+| gain | ≥ 7.9 and ≤ 8.5 | dB | 8.20 | 8.20 | 8.20 | 8.21 |
+| f3db | ≥ 3.4 and ≤ 5.4 | MHz | 4.265 | 3.49 | 3.58 | 5.26 |
+| peaking | ≤ 0.8 | dB | 0.10 | 0.14 | 0.12 | 0.08 |
+| thd (2.7 V) | ≤ -45 | dBc | -53.6 | -55.1 | -45.1 | -52.8 |
+| thd_stretch (2.7 V, stretch) | ≤ -55 | dBc | -53.6 ✗ | -55.1 | -45.1 ✗ | -52.8 ✗ |
+| noise | ≤ 50 | nV/rtHz | 32.1 | 41.1 | 30.4 | 25.9 |
+| psrr | ≥ 40 | dB | 46.9 (30 of 30) | 38.9 (18 of 30) ✗ | 42.6 (16 of 30) ✗ | 49.8 (29 of 30) ✗ |
 | iq | ≤ 2.6 | mA | 2.57 |  |  |  |
-| offset_stretch (stretch) | ≤ 5 | mV | 4.9 (27 of 30) ✗ |  |  |  |
-| pm_cmx1 | ≥ 55 | deg | 77.3 | none ✗ | 89.9 | 65.7 |
-| pm_cmz1 | ≥ 55 | deg | 44.4 ✗ | none ✗ | 44.9 ✗ | 36.2 ✗ |
-| pm_cmo1 | ≥ 55 | deg | 87.6 | none ✗ | 88.6 | 84.5 |
-| pm_cmx2 | ≥ 55 | deg | 78.9 | none ✗ | 87.3 | 67.0 |
-| pm_cmz2 | ≥ 55 | deg | 45.4 ✗ | none ✗ | 45.9 ✗ | 37.1 ✗ |
-| pm_cmo2 | ≥ 55 | deg | 65.6 | none ✗ | 67.5 | 61.7 |
-| pm_dm1 | ≥ 45 | deg | 42.9 ✗ | none ✗ | 42.8 ✗ | 41.4 ✗ |
-| pm_dm2 | ≥ 45 | deg | 44.9 ✗ | none ✗ | 45.0 | 43.9 ✗ |
-| fdb_overshoot | ≤ 15 | % | 8.8 | none ✗ | none ✗ | none ✗ |
+| offset_stretch (stretch) | ≤ 5 | mV | 9.2 ✗ |  |  |  |
+| pm_cmx1 | ≥ 55 | deg | 107.6 | 107.0 | 103.9 | 87.2 |
+| pm_cmz1 | ≥ 55 | deg | 88.4 | 88.2 | 105.2 | 91.2 |
+| pm_cmo1 | ≥ 55 | deg | 85.2 | 84.9 | 86.7 | 81.6 |
+| pm_cmx2 | ≥ 55 | deg | 101.2 | 109.8 | 99.0 | 83.7 |
+| pm_cmz2 | ≥ 55 | deg | 87.6 | 86.5 | 108.8 | 90.6 |
+| pm_cmo2 | ≥ 55 | deg | 61.4 | 62.1 | 63.5 | 57.4 |
+| pm_dm1 | ≥ 45 | deg | 50.8 | 50.5 | 50.8 | 50.0 |
+| pm_dm2 | ≥ 45 | deg | 47.0 | 46.0 | 47.1 | 46.6 |
+| fdb_overshoot | ≤ 15 | % | 14.2 | none ✗ | none ✗ | none ✗ |
 | startup | ≤ 20 | us | none ✗ | none ✗ | none ✗ | none ✗ |
-| main_gain_tt | ≥ 7.9 and ≤ 8.5 | dB | 8.24 |  |  |  |
-| main_reject_tt | ≥ 20 | dB | 25.1 |  |  |  |
-| main_gain | ≥ 7.9 and ≤ 8.5 | dB | 8.24 | 8.25 | 8.25 | 8.23 |
-| main_reject | ≥ 20 | dB | 25.1 | 31.0 | 30.4 | 18.5 ✗ |
+| main_gain_tt | ≥ 7.9 and ≤ 8.5 | dB | 8.26 |  |  |  |
+| main_reject_tt | ≥ 20 | dB | 26.0 |  |  |  |
+| main_gain | ≥ 7.9 and ≤ 8.5 | dB | 8.26 | 8.29 | 8.28 | 8.24 |
+| main_reject | ≥ 20 | dB | 26.0 | 32.1 | 31.4 | 19.2 ✗ |
 | model_f3db | ≤ 3 | % | not built | not built | not built | not built |
 | fdb_cmgain (own) | ≤ -20 | dB | -20.8 | -25.2 | -26.5 | -28.2 |
-| inphase_x1 (own) | ≤ -6 | dB | -3.8 ✗ | none ✗ | +1.0 ✗ | -3.4 ✗ |
-| inphase_x2 (own) | ≤ -6 | dB | -6.2 | none ✗ | -2.1 ✗ | -5.8 ✗ |
+| inphase_x1 (own) | ≤ -6 | dB | -15.3 | -11.0 | -12.0 | -14.7 |
+| inphase_x2 (own) | ≤ -6 | dB | -13.7 | -12.5 | -12.8 | -12.7 |
 | rppd_noise (own) | ≥ 0.95 and ≤ 1.05 | | 1.000 | 1.000 |  |  |
 
 psrr counts the samples that gave a figure; a sample whose operating point lands in a wrong
-state (its 100 kHz gain outside 7.9 to 8.5 dB) gives none. fdb_cmgain runs the buffers alone
-on their schematics. The start-up row and the planted start-up fault are open on the extracted
-core; on the schematic the filter started in 1.5 to 3.2 us at every corner. The design notes
-give the causes of every miss.
+state (its 100 kHz gain outside 7.9 to 8.5 dB) gives none. Those are the samples that Newton
+does not solve: ngspice's transient fallback lands them in the start-up latch, the state with
+the feedback pairs cut off, and the same latch keeps the start-up row and fdb_overshoot at
+the other corners without a figure. fdb_cmgain runs the buffers alone on their schematics.
+The design notes give the causes of every miss. thd at slow_cold keeps 0.1 dB of margin,
+pm_cmo2 at fast_cold 2.4 degrees and fdb_overshoot at tt 0.8 %.
 
-fdcfoa_core (`signoff run signoff/fdcfoa_core.toml`, 2026-12-24): DRC zero errors, LVS match,
-extraction (capacitance only) and the planted substrate-tie fault caught; 230.4 by 1372.4 um,
-271 devices drawn as 526 fingers and pieces. core_pm_cm, the worst of the three common-mode
-loops of one extracted core wired as op-amp 2, is 44.0 degrees at tt, 44.5 at slow_cold and
-36.0 at fast_cold (all set by the Z loop) against 55, and slow_hot finds no operating point.
+fdcfoa_core (`signoff run signoff/fdcfoa_core.toml`, same CI run): SIGNOFF PASS. DRC zero
+errors, LVS match, extraction (capacitance only), the planted substrate-tie fault caught;
+230.4 by 1370.8 um, 271 devices drawn as 525 fingers and pieces. core_pm_cm, the worst of the
+three common-mode loops of one extracted core wired as op-amp 2, is 69.3 degrees at tt, 70.1
+at slow_hot, 71.5 at slow_cold and 64.7 at fast_cold (the O loop; the Z loop keeps 89.1 to
+104.0).
 
 ![differential response at tt](doc/plots/response_tt.png)
 
@@ -120,18 +122,17 @@ testbenches to the specification's limits at every corner. Its last line is the 
 | `make test` | the test command of continuous integration: the layout and its own rule check, `signoff run` on every configuration in `signoff/`, then pytest, then the pending list and each verdict |
 
 `.ci/run` installs the system tools that the tests use and calls `make test`, which builds the
-Python environment in `build/venv` first. On a fresh clone with 8 cores and an empty HOME it
-took 3304 s on 2026-12-24, of which the filter's spec check took 2510 s and its start-up
-fault 725 s, over the 30 minutes that CI aims at (see the design notes). That run ended with
-SIGNOFF OPEN for fdcfoa_core and SIGNOFF FAIL for kawlpf, whose only failure outside the pending
-list was the rppd_noise row (its deck has no supply, which the row did not say); the row now
-says so and passes alone at tt and slow_hot, and the whole run was not repeated.
+Python environment in `build/venv` first. On a fresh clone of 3b2f446 with 8 cores and an
+empty HOME it took 2979 s on 2026-12-24, of which the filter's spec check took 2198 s and its
+start-up fault 727 s, over the 30 minutes that CI aims at (see the design notes). That run
+ended with SIGNOFF PASS for fdcfoa_core and SIGNOFF OPEN for kawlpf (every failure on the
+pending list), and 66 pytest cases passed.
 
 ## Layout of the project
 
 | folder | holds |
 |---|---|
-| netlist/ | one block a file: fdb_in, fdb_out, xzmirror, cmfb, bias, uvlo (leaf blocks), fdcfoa_core, fdcfoa, kawlpf |
+| netlist/ | one block a file: fdb_in, fdb_out, xzmirror, cmfb (with cmfb_z, the Z loop's cell), bias, uvlo (leaf blocks), fdcfoa_core, fdcfoa, kawlpf |
 | layout/ | `fdcfoa_core.py` (the drawn core, from the netlists), `rules.py` (own layout checks), `plot_layout.py` |
 | benches/ | ngspice testbenches; `sweeps.toml`, `supply.toml` and `band.toml` for the runs outside CI |
 | signoff/ | `kawlpf.limits.toml` and `fdcfoa_core.limits.toml` (the specification's corners and rows, unchanged), `kawlpf.toml`, `fdcfoa_core.toml`, `pending` |
