@@ -577,10 +577,11 @@ Newton failed on the extracted core for want of two guesses
    while the same guesses plus the two internal substrate nodes of each of the threshold's
    HBTs (the kit's npn13G2 ties them to vss through a few hundred Ohm) did. Fix:
    ``scripts/make_nodeset.py`` also writes those nodes (0 V). The ac testbench then solves by
-   Newton at all four corners with no transient fallback: 12 s for the four
-   (``signoff sim signoff/kawlpf.toml ac``, f3db 4.2612, 3.4909, 3.5797 and 5.2557 MHz), and
-   stb and corestb find their point at slow_hot (``signoff sim ... stb --corner slow_hot``,
-   ``signoff sim signoff/fdcfoa_core.toml corestb --corner slow_hot``). Mismatch samples at
+   Newton at all four corners with no transient fallback: 12 s for the four, and stb and
+   corestb find their point at slow_hot (design runs of ``signoff sim signoff/kawlpf.toml
+   ac``, ``signoff sim signoff/kawlpf.toml stb --corner slow_hot`` and ``signoff sim
+   signoff/fdcfoa_core.toml corestb --corner slow_hot`` on the sources of 90fcb63, before the
+   later changes of the network; the final CI run also finds every nominal point by Newton). Mismatch samples at
    slow_cold still fall back on the transient operating point (10 psrr samples, design run),
    and so do the crossings at 125 C with bcs passives and at ff, 2.7 V and 125 C.
 
@@ -591,7 +592,8 @@ The start-up reference was taken at 0 V
    was 17 nA with vdd at 0 V, no case could settle against it, and case 4 started from 0 V
    (design run at tt, -40 C). Fix: the ramp starts at vdd for that operating point, each case
    sets its own start, and the testbench says when the reference draws under 0.3 mA. The
-   reference is now 1.01 mA per op-amp.
+   reference became 1.01 mA per op-amp (design run of ``signoff sim signoff/kawlpf.toml
+   startup --corner tt`` on the sources of 90fcb63).
 
 Operating points took 15 minutes on the extracted core
    Cause: ngspice's default sparse solver on the extracted core (526 devices, 3212 coupling
@@ -613,13 +615,13 @@ The Z loop loses its margin to wiring
    quarter of 105 kOhm gave 72.9 and 88.7 degrees at tt (62.5 and 90.3 at fast_cold), while
    halving it in all three cells cost the O loop its margin (51.2 degrees) and doubling it
    took the Z loop to 23.1 (design runs). The Z loop now has its own cell, cmfb_z in
-   netlist/cmfb.sp, with 26 kOhm. On the redrawn core core_pm_cm is 70.9 to 76.9 degrees,
-   set by the O loop, with the Z loop at 86.7 to 106.6 (``signoff run
-   signoff/fdcfoa_core.toml``, SIGNOFF PASS), and with the final compensation (see
-   Differential margins on the drawn core) 64.7 to 71.5, with the Z loop at 89.1 to 104.0
-   (the same command). In the filter every common-mode margin is 57.4 degrees or more, and
-   the in-phase rows, which were open, read -11.0 to -15.3 dB (``signoff sim
-   signoff/kawlpf.toml ac stb``).
+   netlist/cmfb.sp, with 26 kOhm. On the redrawn core core_pm_cm was 70.9 to 76.9 degrees,
+   set by the O loop, with the Z loop at 86.7 to 106.6 (design run of ``signoff run
+   signoff/fdcfoa_core.toml`` on the sources of d9778b5, SIGNOFF PASS). With the final
+   compensation (see Differential margins on the drawn core) it is 64.7 to 71.5, with the Z
+   loop at 89.1 to 104.0 (final CI run). In the filter every common-mode margin is 57.4
+   degrees or more, and the in-phase rows, which were open, read -11.0 to -15.3 dB (final CI
+   run).
 
 Differential margins on the drawn core
    Cause: the wiring took about 10 degrees from both differential loops, 41.4 to 45.0 degrees
@@ -628,8 +630,9 @@ Differential margins on the drawn core
    48.4 to 49.3 and 45.2 to 46.2 degrees, and 0.8 pF instead of 0.6 in fdb_in's compensation
    added about half a degree to pm_dm2 (design runs of stb on copies of the extracted
    netlist). Both were taken, with the Sallen-Key resistors 1.2 % lower for the lower op-amp
-   bandwidth: pm_dm1 48.7 to 49.5 and pm_dm2 45.4 to 46.5 degrees (``signoff sim
-   signoff/kawlpf.toml ac stb``, extracted core), but the fresh-clone CI run of f3cd1b6 then
+   bandwidth: pm_dm1 48.7 to 49.5 and pm_dm2 45.4 to 46.5 degrees (design run of ``signoff
+   sim signoff/kawlpf.toml ac stb`` on the sources of d9778b5), but the fresh-clone CI run of
+   f3cd1b6 then
    read thd -42.7 dBc at slow_cold against -45, where it had been -45.2. On copies of the
    extracted thd testbench the 0.8 pF alone cost the 2.4 dB (Rf of 1.2, 1.35 and 1.5 kOhm
    with 0.6 pF gave -45.1, -45.1 and -45.0 dBc), while with 0.6 pF pm_dm2 fell to 44.9 at
