@@ -12,17 +12,17 @@ cvcm vcm 0 20p
 * section 2 of kawlpf, fed from a quiet section 1 held at vcm
 vo1p o1p vcm dc 0
 vo1n o1n vcm dc 0
-xr2ap o1p a2p 0 rppd w=2u l=29.07u
-xr2an o1n a2n 0 rppd w=2u l=29.07u
-xr2bp a2p y2p 0 rppd w=2u l=29.07u
-xr2bn a2n y2n 0 rppd w=2u l=29.07u
+xr2ap o1p a2p 0 rppd w=2u l=29.94u
+xr2an o1n a2n 0 rppd w=2u l=29.94u
+xr2bp a2p y2p 0 rppd w=2u l=29.94u
+xr2bn a2n y2n 0 rppd w=2u l=29.94u
 xc2p a2p o2p cap_cmim w=70.66u l=70.66u
 xc2n a2n o2n cap_cmim w=70.66u l=70.66u
 xcg2p y2p 0 cap_cmim w=70.66u l=70.66u
 xcg2n y2n 0 cap_cmim w=70.66u l=70.66u
 xrf2p o2p x2p 0 rppd w=4u l=22.81u
 xrf2n o2n x2n 0 rppd w=4u l=22.81u
-xrg2 x2p x2n 0 rppd w=4u l=52.5u
+xrg2 x2p x2n 0 rppd w=4u l=49.1u
 xrisop o2p outp 0 rppd w=4u l=3.59u
 xrison o2n outn 0 rppd w=4u l=3.59u
 cw2ap a2p 0 20f

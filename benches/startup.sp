@@ -4,9 +4,7 @@ kawlpf start-up, worst of a 10 us ramp, a 1 ms ramp, a dead start and a start wi
 .include benches/nodeset.inc
 .include build/benches/junction_nodeset.inc
 .include benches/nodeset_joined.inc
-* a tighter tolerance than the other testbenches: at 1e-4 the 1 ms ramp stopped with a
-* timestep too small near vdd = 1.3 V
-.option method=gear reltol=1e-5
+.option method=gear reltol=1e-4
 .include benches/solver.inc
 
 * vdd rises from start to its final value at t = rise. start is vdd itself for the operating
@@ -99,6 +97,14 @@ foreach case 1 2 3 4
     set limit = 20000
   end
   reset
+
+  * the 1 ms ramp stopped with a timestep too small near vdd = 1.3 V at a relative tolerance
+  * of 1e-4, so it alone keeps the tighter one
+  if $case = 2
+    option reltol=1e-5
+  else
+    option reltol=1e-4
+  end
   save vdd vcm xdut.x1p xdut.x1n xdut.z1p xdut.z1n xdut.o1p xdut.o1n xdut.x2p xdut.x2n
   + xdut.z2p xdut.z2n xdut.o2p xdut.o2n v.xdut.xa1.vsupply#branch v.xdut.xa2.vsupply#branch
   * the slow ramp is quasi-static, so its step is coarse; the band is then seen to 0.5 us.

@@ -127,13 +127,14 @@ Gain resistors and the network
    The gains are set by Rf = 1.5 kOhm and Rg. The X pin shows about 100 kOhm per side (design
    run), because the output devices of the input buffer see the X swing on their drains while
    the cascoded replicas do not, so Rg is sized with it. The op-amps' finite bandwidth raises
-   the Q of both sections. Section 2 takes it out with a lower gain (K2 = 1.89 against the
-   ideal 2.235), and section 1 carries the gain that section 2 gives up (K1 = 1.38 against
-   1.152) at its own Q of 0.54, because its C1 is 0.82 of Cg (6.15 pF against 7.5 pF). The
-   other six capacitors are 7.5 pF units. The Sallen-Key resistors are 4.19 kOhm in section 1
-   (the first one 100 Ohm less for the source) and 3.80 kOhm in section 2, which centre the
-   -3 dB frequency at 4.265 MHz with 8.20 dB of gain and 0.10 dB of peaking
-   (``signoff sim signoff/kawlpf.toml ac --corner tt``, extracted core). Rf was 1.2 kOhm
+   the Q of both sections. Section 2 takes most of it out with a lower gain (K2 = 1.95
+   against the ideal 2.235), and section 1 carries the gain that section 2 gives up (K1 = 1.34
+   against 1.152), with its C1 at 0.9 of Cg (6.75 pF against 7.5 pF). The other six
+   capacitors are 7.5 pF units. The Sallen-Key resistors are 4.32 kOhm in section 1 (the
+   first one 100 Ohm less for the source) and 3.91 kOhm in section 2, which centre the -3 dB
+   frequency at 4.265 MHz with 8.20 dB of gain and 0.26 dB of peaking (design run of the AC
+   testbench at tt). The knee is kept a little sharper than the flattest response for the
+   10 MHz rejection at fast_cold (see The 10 MHz rejection at fast_cold). Rf was 1.2 kOhm
    until the differential margins on the drawn core asked for 1.5 kOhm (see Differential
    margins on the drawn core).
 
@@ -668,42 +669,67 @@ The extracted core loses margin and finds wrong states
    operating point, which steps the supply on and runs a short transient, and on the drawn
    core that transient ends inside the latch.
 
-The filter does not start on the drawn core (open)
-   Cause: on the extracted core at tt, 2.7 V and -40 C, op-amp 1 sits in the state with its
+The filter did not start on the drawn core
+   Cause: on the extracted core at 2.7 V and -40 C, op-amp 1 sits in the state with its
    feedback pair cut off (X and O at 0 V, Z at 10 mV), and op-amp 2, whose Y follows O1,
-   sits there with both of its pairs off. fdb_in's clamp frees op-amp 1 only when its input
-   tail has risen with vcm, about 4 us after a dead start. X, Z and O then run to the upper
-   rail (2.65 V), because the X loop's integrator has wound down to 0.09 V against its
-   working 1.5 V, and on the way back down op-amp 1 falls into the latch again. The cycle
-   repeats every 5 to 15 us; in 25 us the filter never settles, in the 10 us ramp (case 1),
-   the dead start (case 3) or a 60 us run of case 1 (design runs of copies of the start-up
-   testbench, extracted core, with waveforms of X, Z, O, the tails, the clamp gate, the gate
-   nodes and the integrators). The schematic passes through the same latch for 3.5 us and
-   then settles (design run, case 1), so the margin is small there too. The clamp sinks 150
-   uA at most (1 uA of excess through a 150 to 1 mirror), just over the pair current that
-   the plan asks it to exceed, and only when fully steered; in the latch it reaches 0.36 to
-   0.68 V on its gate, under that. Attempts, each on a copy of the extracted netlist with
-   the 10 us ramp or the dead start:
+   sits there with both of its pairs off. fdb_in's clamp frees op-amp 1 once its input tail
+   has risen with the pair cascodes' filtered gate, about 4 us after a dead start. What
+   followed was a cycle that never settled, in the 10 us ramp (case 1) and the dead start
+   (case 3). Three things kept it going, seen in the waveforms of X, Z, O, vcm, the tails,
+   both clamp gates and the three integrators of each op-amp:
+
+   - fdb_in's clamp gate carried 1 pF, so the clamp stayed on for about 0.4 us after the
+     feedback tail was back and drove X to the upper rail;
+   - fdb_out's clamp gate was discharged by an idle sink of 0.6 uA only, so once fired it
+     stayed near 0.55 V for microseconds and held O high while Z was at 0 V. X, Z and O then
+     ran a rail-to-rail common-mode cycle of about 0.6 us, with vcm (20 kOhm each side, 20 pF)
+     pulled 0.4 V up and down through C1;
+   - each cmfb integrator ran down to 0.09 V during the cut-off state, against its working
+     1.5 V, and on release drove its common mode to the far rail, from where the op-amp fell
+     back into the cut-off state.
+
+   Attempts, each on a copy of the extracted netlist (design runs at tt MOS, 2.7 V, -40 C):
 
    - first: the clamp's sense current 10 uA and its bleeder 6 uA, so up to 4 uA of excess:
-     op-amp 1 leaves the latch at 4 us, swings rail to rail and is back in it at 20 us;
+     op-amp 1 leaves the cut-off state at 4 us, swings rail to rail and is back in it at
+     20 us;
    - second: also 20 kOhm degeneration in the sense pair and a 7 uA bleeder: leaves at 4 us,
-     wanders with Z1 near 2.5 V until 12 us, and is back in the latch at 15 us;
-   - third: the Z loop's own cmfb cell (kept, for its margin): the cycle is unchanged, so the
-     Z loop is not its cause.
+     wanders with Z1 near 2.5 V until 12 us, and is back at 15 us;
+   - third: the Z loop's own cmfb cell (kept, for its margin): the cycle is unchanged;
+   - fourth: vcm from an ideal source, to see its part: the filter settles by 8 us, so the
+     coupling into vcm carries the cycle but does not start it;
+   - fifth: fdb_out's idle sink at 2.5 uA: the cycle becomes a relaxation of about 2 us
+     between the cut-off state and the upper rail;
+   - sixth: fdb_in's clamp without its capacitor: the fast cycle remains, with fdb_out's
+     clamp gate held at 0.4 to 0.8 V;
+   - seventh: both: the dead start settles by 9 us at tt, but at ss the relaxation goes on;
+   - eighth: also a follower from each cmfb reference that holds its integrator 0.4 V under
+     the working level (near 1.08 V at ss, -40 C, 2.7 V): the dead start at ss settles 6 us
+     after vdd is up, and the 10 us ramp 8 us after.
 
-   The row stays in pending with no figure. The next step is anti-windup on the X loop's
-   integrator together with a clamp that holds X above the cut-off of the feedback pair
-   rather than freeing it after the fact. The planted start-up fault cannot be counted as
-   caught while the row itself fails.
+   Fix: the last three changes, in netlist/fdb_in.sp, netlist/fdb_out.sp and
+   netlist/cmfb.sp. The floor is off by 0.4 V or more in normal operation.
 
 The 10 MHz rejection at fast_cold
    Cause: with f3db at 5.26 MHz at fast_cold (the RC product's low corner), the 10 MHz tone
-   is 18.5 dB under the 1 MHz tone against the 20 dB of main_reject (CI run). The first cut
-   read 21.8 dB there at 5.28 MHz. The present network is slightly overdamped (0.03 dB of
-   peaking against 0.4 to 0.5 dB), which likely costs the rejection one octave above the
-   corner. The response also rises to about -26 dB near 35 MHz (doc/plots/response_tt.png),
-   near the op-amps' loop crossover. Open.
+   came out 19.2 dB under the 1 MHz tone against the 20 dB of main_reject (final CI run).
+   The network of that time (k1 = 1.38, k2 = 1.89, C1 at 0.82 of Cg) was overdamped, with
+   0.08 to 0.14 dB of peaking, so its knee was softer than a Butterworth knee and the 10 MHz
+   point lay 3 dB above the ideal response at the same corner frequency. Attempts, with the
+   rejection read from the AC response at fast_cold (design runs of copies of the AC
+   testbench, extracted core):
+
+   - a differential capacitor of 10 or 20 pF behind Riso: 19.0 and 19.1 dB. It removes the
+     rise near 35 MHz but not the 10 MHz point, where op-amp 2's output impedance gives back
+     what the extra pole takes;
+   - k2 = 2.01 and k1 = 1.30: 20.3 dB with 0.19 dB of peaking, but pm_dm2 fell to 44.8
+     degrees at slow_hot, and to 44.3 with Rf of section 2 at 1.65 kOhm (``signoff sim``
+     of stb on those networks);
+   - k2 = 1.95, k1 = 1.34 and C1 at 0.9 of Cg, R retuned to 4.265 MHz at tt: 20.3 dB with
+     0.22 to 0.30 dB of peaking, pm_dm2 45.7 degrees at slow_hot and thd -45.7 dBc at
+     slow_cold (``signoff sim`` of ac, stb and thd).
+
+   Fix: the third network, in netlist/kawlpf.sp.
 
 Continuous integration takes 50 minutes on the extracted core (open)
    Cause: the start-up bench, which runs into its 12 minute limit at every corner, once clean

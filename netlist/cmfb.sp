@@ -44,6 +44,12 @@ xint_cap integrator vss cap_cmim w=58u l=58u $ 5 pf, integral zero near 1.5 mhz
 xint_source cmo integrator int_degenerated vdd sg13_hv_pmos w=2u l=1u $ 0 to 4 uA at 2.7 V, 0 to 8 uA at 3.6 V
 xint_degenerate vdd int_degenerated vss rppd w=0.5u l=192u $ 100 kohm sets the gate range
 
+* anti-windup
+* While a loop is saturated (at power-up, or with a feedback pair cut off) cint would run down
+* to vss, and on release drive its common mode to the far rail. A follower from the reference
+* holds it about 0.4 V under its working level, where int_source carries about 5 uA.
+xint_floor vdd follow_vcm integrator vss sg13_hv_nmos w=2u l=1u $ off by 0.4 v or more in normal operation
+
 * output diode and its twin
 xoutput cmo cmo vdd vdd sg13_hv_pmos w=1.6u l=0.5u $ 0.8 cmo unit: 8 uA here is 10 uA in each consumer unit
 xbalance balance balance vdd vdd sg13_hv_pmos w=2u l=0.5u $ keeps both pair drains near equal at 10 uA
@@ -101,6 +107,12 @@ xint_load integrator int_mirror vdd vdd sg13_hv_pmos w=4u l=2u $ mirror of int_d
 xint_cap integrator vss cap_cmim w=58u l=58u $ 5 pf, integral zero near 1.5 mhz
 xint_source cmo integrator int_degenerated vdd sg13_hv_pmos w=2u l=1u $ 0 to 4 uA at 2.7 V, 0 to 8 uA at 3.6 V
 xint_degenerate vdd int_degenerated vss rppd w=0.5u l=192u $ 100 kohm sets the gate range
+
+* anti-windup
+* While a loop is saturated (at power-up, or with a feedback pair cut off) cint would run down
+* to vss, and on release drive its common mode to the far rail. A follower from the reference
+* holds it about 0.4 V under its working level, where int_source carries about 5 uA.
+xint_floor vdd follow_vcm integrator vss sg13_hv_nmos w=2u l=1u $ off by 0.4 v or more in normal operation
 
 * output diode and its twin
 xoutput cmo cmo vdd vdd sg13_hv_pmos w=1.6u l=0.5u $ 0.8 cmo unit: 8 uA here is 10 uA in each consumer unit

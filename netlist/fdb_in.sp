@@ -100,8 +100,9 @@ xcomp_n drain_n on cap_cmim w=20u l=20u $ same as comp_p
 * holds the outputs there. A degenerated pmos pair compares the two tails. Once the feedback tail
 * is about 0.15 v below the input tail its current beats the bleeder, and the excess is mirrored
 * into sinks at the pair drains that pull the gate nodes down. At equal tails the bleeder takes the
-* whole sense current and the sinks carry none. The capacitor keeps input common-mode steps,
-* which move only the input tail, off the sink gates.
+* whole sense current and the sinks carry none. The sink gates carry no capacitor, so the clamp
+* lets go as soon as the feedback tail is back. Held on by a capacitor it drove x to the upper
+* rail after every release, and the filter cycled back into the cut-off state.
 xclamp_supply clamp_top pbias vdd vdd sg13_hv_pmos w=4u l=2u $ half unit, 5 ua
 xclamp_sense clamp_gate tail_feedback clamp_sense_src clamp_sense_src sg13_hv_pmos w=4u l=1u $ small, weak inversion
 xclamp_refer vss tail_input clamp_refer_src clamp_refer_src sg13_hv_pmos w=4u l=1u $ same as clamp_sense
@@ -109,7 +110,6 @@ xclamp_sense_deg clamp_top clamp_sense_src vss rppd w=0.5u l=78.6u $ 40 kohm, 0.
 xclamp_refer_deg clamp_top clamp_refer_src vss rppd w=0.5u l=78.6u $ same as clamp_sense_deg
 xclamp_bleed clamp_gate nbias vss vss sg13_hv_nmos w=1.6u l=2u $ 4 ua, well above the 2.5 ua at balance
 xclamp_diode clamp_gate clamp_gate vss vss sg13_hv_nmos w=1u l=0.5u $ mirror input
-xclamp_cap clamp_gate vss cap_cmim w=25.8u l=25.8u $ 1 pf
 xclamp_p drain_p clamp_gate vss vss sg13_hv_nmos w=150u l=0.5u ng=10 $ 150 ua from the full 1 ua of excess
 xclamp_n drain_n clamp_gate vss vss sg13_hv_nmos w=150u l=0.5u ng=10 $ same as clamp_p
 

@@ -1,27 +1,29 @@
 .subckt kawlpf inp inn outp outn vcm vdd vss
 
-* section 1, k1 = 1.38 at q = 0.54 with c1 at 0.82 of cg
-* The op-amps add q to both sections. Section 2's gain is lowered to take it out, and section 1
-* carries the gain it loses, with a smaller c1 so that its q stays put.
-xr1ap inp a1p vss rppd w=2u l=31.28u    $ 4.08 kohm, the 100 ohm source brings it to r1
-xr1an inn a1n vss rppd w=2u l=31.28u    $ same as r1ap
-xr1bp a1p y1p vss rppd w=2u l=32.15u   $ r1 = 4.19 kohm
-xr1bn a1n y1n vss rppd w=2u l=32.15u   $ r1
-xc1p a1p o1p cap_cmim w=63.98u l=63.98u  $ c1 = 6.15 pf
-xc1n a1n o1n cap_cmim w=63.98u l=63.98u  $ c1
+* section 1, k1 = 1.34 with c1 at 0.9 of cg
+* The op-amps add q to both sections. Section 2's gain is lowered to take out most of it, and
+* section 1 carries the gain it loses. With k2 at 1.89 the knee was too soft for the 10 mhz
+* rejection at fast_cold (19.2 db); k2 = 1.95 and c1 at 0.9 of cg give 20.3 db, within 0.3 db
+* of peaking, and keep the second differential loop at 45 degrees.
+xr1ap inp a1p vss rppd w=2u l=32.22u    $ 4.20 kohm, the 100 ohm source brings it to r1
+xr1an inn a1n vss rppd w=2u l=32.22u    $ same as r1ap
+xr1bp a1p y1p vss rppd w=2u l=33.11u   $ r1 = 4.32 kohm
+xr1bn a1n y1n vss rppd w=2u l=33.11u   $ r1
+xc1p a1p o1p cap_cmim w=67.0u l=67.0u  $ c1 = 6.75 pf
+xc1n a1n o1n cap_cmim w=67.0u l=67.0u  $ c1
 xcg1p y1p vss cap_cmim w=70.66u l=70.66u $ cg = 7.5 pf to vss, never across y+ and y-
 xcg1n y1n vss cap_cmim w=70.66u l=70.66u $ cg
 
 xa1 y1p y1n x1p x1n z1p z1n o1p o1n vcm vdd vss fdcfoa
 xrf1p o1p x1p vss rppd w=4u l=22.81u   $ rf = 1.5 kohm sets the loop bandwidth, 1.2 kohm left the drawn core under 45 degrees of differential margin
 xrf1n o1n x1n vss rppd w=4u l=22.81u   $ rf
-xrg1 x1p x1n vss rppd w=2u l=62.88u   $ 8.18 kohm, k1 = 1.38 with the 100 kohm that the x pin shows per side
+xrg1 x1p x1n vss rppd w=2u l=71.4u   $ 9.29 kohm, k1 = 1.34 with the 100 kohm that the x pin shows per side
 
-* section 2, k2 = 1.89 and equal capacitors
-xr2ap o1p a2p vss rppd w=2u l=29.07u  $ r2 = 3.80 kohm centres f-3db at 4.265 mhz with the drawn op-amps in place
-xr2an o1n a2n vss rppd w=2u l=29.07u  $ r2
-xr2bp a2p y2p vss rppd w=2u l=29.07u  $ r2
-xr2bn a2n y2n vss rppd w=2u l=29.07u  $ r2
+* section 2, k2 = 1.95 and equal capacitors
+xr2ap o1p a2p vss rppd w=2u l=29.94u  $ r2 = 3.91 kohm centres f-3db at 4.265 mhz with the drawn op-amps in place
+xr2an o1n a2n vss rppd w=2u l=29.94u  $ r2
+xr2bp a2p y2p vss rppd w=2u l=29.94u  $ r2
+xr2bn a2n y2n vss rppd w=2u l=29.94u  $ r2
 xc2p a2p o2p cap_cmim w=70.66u l=70.66u  $ 7.5 pf
 xc2n a2n o2n cap_cmim w=70.66u l=70.66u  $ 7.5 pf
 xcg2p y2p vss cap_cmim w=70.66u l=70.66u $ 7.5 pf
@@ -30,7 +32,7 @@ xcg2n y2n vss cap_cmim w=70.66u l=70.66u $ 7.5 pf
 xa2 y2p y2n x2p x2n z2p z2n o2p o2n vcm vdd vss fdcfoa
 xrf2p o2p x2p vss rppd w=4u l=22.81u   $ rf
 xrf2n o2n x2n vss rppd w=4u l=22.81u   $ rf
-xrg2 x2p x2n vss rppd w=4u l=52.5u    $ 3.43 kohm, k2 = 1.89, lowered for the q that the op-amp bandwidth adds
+xrg2 x2p x2n vss rppd w=4u l=49.1u    $ 3.21 kohm, k2 = 1.95, lowered for the q that the op-amp bandwidth adds
 
 * adc isolation, outside the op-amp loop
 xrisop o2p outp vss rppd w=4u l=3.59u  $ 250 ohm

@@ -8,7 +8,7 @@ differential current feedback op-amp (FDCFOA) of Mahmoud and Awad, "Fully Differ
 Current Feedback Operational Amplifier" (Sections 2 and 3.2).
 
 ```
-            section 1 (Q = 0.54, K1 = 1.38)          section 2 (Q = 1.31, K2 = 1.89)
+            section 1 (K1 = 1.34)                    section 2 (K2 = 1.95)
  inp ─Rs─┬─R1─┬─R1─┬─────────┐                ┌─R2─┬─R2─┬─────────┐
  inn ─Rs─┘    │    │  Y  A1 O├── o1p, o1n ────┘    │    │  Y  A2 O├─Riso─ outp, outn ── ADC
              C1   Cg   X     │                    C1   Cg   X     │
@@ -22,7 +22,7 @@ Current Feedback Operational Amplifier" (Sections 2 and 3.2).
           bias cell, released by uvlo (supply threshold on the kit's HBT)
 ```
 
-R1 is 4.19 kOhm and R2 3.80 kOhm (rppd), C1 of section 1 is 6.15 pF and the other capacitors
+R1 is 4.32 kOhm and R2 3.91 kOhm (rppd), C1 of section 1 is 6.75 pF and the other capacitors
 are 7.5 pF (cap_cmim), Rf is 1.5 kOhm. The design notes give the reasons.
 
 ## Results
