@@ -669,7 +669,7 @@ The extracted core loses margin and finds wrong states
    operating point, which steps the supply on and runs a short transient, and on the drawn
    core that transient ends inside the latch.
 
-The filter did not start on the drawn core
+The filter does not start on the drawn core (open)
    Cause: on the extracted core at 2.7 V and -40 C, op-amp 1 sits in the state with its
    feedback pair cut off (X and O at 0 V, Z at 10 mV), and op-amp 2, whose Y follows O1,
    sits there with both of its pairs off. fdb_in's clamp frees op-amp 1 once its input tail
@@ -707,8 +707,19 @@ The filter did not start on the drawn core
      the working level (near 1.08 V at ss, -40 C, 2.7 V): the dead start at ss settles 6 us
      after vdd is up, and the 10 us ramp 8 us after.
 
-   Fix: the last three changes, in netlist/fdb_in.sp, netlist/fdb_out.sp and
-   netlist/cmfb.sp. The floor is off by 0.4 V or more in normal operation.
+   The last three changes are kept (netlist/fdb_in.sp, netlist/fdb_out.sp and
+   netlist/cmfb.sp; the floor is off by 0.4 V or more in normal operation). On the drawn core
+   with them, in copies of the start-up testbench (design runs, 2.7 V, -40 C): the 10 us ramp
+   settles 6.4 us after vdd is up at tt and 7.8 us at ss, but at fast_cold it is still out
+   of band when the run reaches its point limit at 28 us; the start with X and O held at
+   0 V (case 4) cycles at ss for the whole 20 us between the cut-off state and the upper
+   rail, with each integrator moving between its floor and 1.7 V. Each case takes 7 to 16
+   minutes of simulation on the two extracted cores, so the testbench gives no figure within
+   its 12 minute limit. The row stays in pending. What remains is the excursion to the upper
+   rail after each release: the floor still leaves the integrators at full output, and a
+   floor nearer the working level, a ceiling, or a clamp that regulates the feedback tail
+   instead of switching are the next steps. The planted start-up fault cannot be counted as
+   caught while the row itself fails.
 
 The 10 MHz rejection at fast_cold
    Cause: with f3db at 5.26 MHz at fast_cold (the RC product's low corner), the 10 MHz tone
