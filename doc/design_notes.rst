@@ -20,8 +20,12 @@ schematic, at tt (3.3 V, 27 C) unless a corner is named, and comes from one of t
      - ``signoff run signoff/kawlpf.toml`` and ``signoff run signoff/fdcfoa_core.toml`` in the
        fresh-clone CI run of 2026-12-24 on commit 91b6b2c, before the Z loop's own cmfb cell,
        the HBT guesses and the new compensation; entries written before those changes cite it
+   * - CI run of 3b2f446
+     - the same commands in the fresh-clone CI run of 2026-12-24 on commit 3b2f446, before
+       the start-up changes, the integrator floors and the present network; entries written
+       before those changes cite it
    * - final CI run
-     - the same commands in the fresh-clone CI run of 2026-12-24 on commit 3b2f446, whose
+     - the same commands in the fresh-clone CI run of 2026-12-25 on commit d572813, whose
        circuits and testbenches the present sources keep; the runs of the README's results
    * - named ``signoff sim``
      - the command given beside the figure, on the present sources unless the entry says
@@ -187,8 +191,9 @@ The noise testbench refers the output noise at 1 MHz to the input and its post s
 (scripts/noise_blocks.py) sums the per-device densities by block. On the extracted core the
 devices carry layout names, so the breakdown below is from the schematic: ``signoff sim
 signoff/kawlpf.toml noise`` at tt and slow_hot on a copy of the sources with the core's
-schematic, before the network's last retune of 0.7 % in R (design runs). The budget lines
-are those of the plan.
+schematic, on the network of that time (k1 = 1.38, k2 = 1.89, R 0.7 % under its value
+then) (design runs). The present network, with k1 = 1.34 and k2 = 1.95, was not broken down
+again; its totals are in the README. The budget lines are those of the plan.
 
 .. list-table::
    :header-rows: 1
@@ -427,7 +432,9 @@ The filter oscillated while vdd passed 1.6 to 2.3 V
    reached its limit where the oscillation began (vdd = 1.57 V at tt), so the startup row had
    no figure. Fix: the supply threshold (see Supply threshold), and the two buffers with their
    tails kept in saturation at 2.7 V (see The two buffers and the entries below). The startup
-   row now has a figure at every corner and the planted start-up fault is caught (CI run).
+   row then had a figure at every corner and the planted start-up fault was caught (CI runs
+   of 2026-12-24 on the schematic, before the core was drawn). On the drawn core it has none
+   again (see The filter does not start on the drawn core).
    The fixed-supply runs (``make supply``, schematic) give the table below: the largest
    peak-to-peak swing of any common mode in the last 4 us of a 15 us transient at each fixed
    supply, as built and with the supply threshold taken out. Only tt and slow_hot were run;
@@ -582,7 +589,7 @@ Newton failed on the extracted core for want of two guesses
    corestb find their point at slow_hot (design runs of ``signoff sim signoff/kawlpf.toml
    ac``, ``signoff sim signoff/kawlpf.toml stb --corner slow_hot`` and ``signoff sim
    signoff/fdcfoa_core.toml corestb --corner slow_hot`` on the sources of 90fcb63, before the
-   later changes of the network; the final CI run also finds every nominal point by Newton). Mismatch samples at
+   later changes of the network; the CI run of 3b2f446 also finds every nominal point by Newton). Mismatch samples at
    slow_cold still fall back on the transient operating point (10 psrr samples, design run),
    and so do the crossings at 125 C with bcs passives and at ff, 2.7 V and 125 C.
 
@@ -620,7 +627,7 @@ The Z loop loses its margin to wiring
    set by the O loop, with the Z loop at 86.7 to 106.6 (design run of ``signoff run
    signoff/fdcfoa_core.toml`` on the sources of d9778b5, SIGNOFF PASS). With the final
    compensation (see Differential margins on the drawn core) it is 64.7 to 71.5, with the Z
-   loop at 89.1 to 104.0 (final CI run). In the filter every common-mode margin is 57.4
+   loop at 89.1 to 104.0 (CI run of 3b2f446; 88.2 to 103.3 in the final CI run). In the filter every common-mode margin is 57.4
    degrees or more, and the in-phase rows, which were open, read -11.0 to -15.3 dB (final CI
    run).
 
@@ -646,7 +653,7 @@ Differential margins on the drawn core
    the common-mode margins 57.4 degrees or more, and thd -45.1 dBc at slow_cold
    (``signoff sim signoff/kawlpf.toml ac stb thd``, extracted core). Both the thd row at
    slow_cold and pm_cmo2 at fast_cold keep little margin (0.1 dB and 2.4 degrees). In the
-   final CI run the smaller fdb_out capacitor raised fdb_overshoot at tt from 8.8 to 14.2 %
+   CI run of 3b2f446 the smaller fdb_out capacitor raised fdb_overshoot at tt from 8.8 to 14.2 %
    (limit 15), and the offset sigma at tt, a stretch row, is 9.2 mV against 4.9 with Rf of
    1.2 kOhm (27 samples then, 30 now): the X pin's current offset reaches the output
    through Rf, and the larger Rf is the likely cause; it was not run apart.
@@ -723,7 +730,7 @@ The filter does not start on the drawn core (open)
 
 The 10 MHz rejection at fast_cold
    Cause: with f3db at 5.26 MHz at fast_cold (the RC product's low corner), the 10 MHz tone
-   came out 19.2 dB under the 1 MHz tone against the 20 dB of main_reject (final CI run).
+   came out 19.2 dB under the 1 MHz tone against the 20 dB of main_reject (CI run of 3b2f446).
    The network of that time (k1 = 1.38, k2 = 1.89, C1 at 0.82 of Cg) was overdamped, with
    0.08 to 0.14 dB of peaking, so its knee was softer than a Butterworth knee and the 10 MHz
    point lay 3 dB above the ideal response at the same corner frequency. Attempts, with the
@@ -740,7 +747,10 @@ The 10 MHz rejection at fast_cold
      0.22 to 0.30 dB of peaking, pm_dm2 45.7 degrees at slow_hot and thd -45.7 dBc at
      slow_cold (``signoff sim`` of ac, stb and thd).
 
-   Fix: the third network, in netlist/kawlpf.sp.
+   Fix: the third network, in netlist/kawlpf.sp. In the final CI run main_reject reads
+   20.4 dB at fast_cold, pm_dm2 45.7 degrees at slow_hot and thd -45.7 dBc at slow_cold. The
+   peaking is 0.22 to 0.30 dB; at slow_hot it is 0.304 dB, 0.004 dB over the 0.3 dB that the
+   plan aims at, against the specification's 0.8 dB.
 
 Continuous integration takes 50 minutes on the extracted core (open)
    Cause: the start-up bench, which runs into its 12 minute limit at every corner, once clean
@@ -749,8 +759,11 @@ Continuous integration takes 50 minutes on the extracted core (open)
    91b6b2c). With the guesses on the HBTs' substrate nodes the nominal corners and most
    fast_cold and tt samples solve by Newton, but the spec stage of the fresh-clone run of
    f3cd1b6 still took 2555 s and the faults stage 727 s, with other runs sharing the machine,
-   and the final CI run 2979 s in all (spec 2198 s, faults 727 s). The fix belongs with the
-   start-up latch.
+   and the CI run of 3b2f446 2979 s in all (spec 2198 s, faults 727 s). The final CI run
+   took 3276 s (spec 2505 s, faults 726 s): the start-up testbench, now slow because the
+   filter leaves the cut-off state and each case runs 7 to 16 minutes on the two extracted
+   cores, still runs into its 12 minute limit at every corner, and mismatch samples that only
+   the transient fallback solves run up to their 6 minute limit. Open.
 
 noise gave no figure with klu
    Cause: ngspice's noise analysis does not run with klu, so the first run of the filter on

@@ -7,7 +7,7 @@ real loads and parasitics. A second reading of the plan later added S1 and S2. E
 below was accepted, and its fix is part of the design. The figures in the failing-case and
 fix columns are the review's hand estimates. R11 to R22 come from the review of the revised
 plan. The last column says which run covers the finding and whether that run has been made;
-its figures are from the fresh-clone CI run of commit 3b2f446 (2026-12-24) on the extracted
+its figures are from the fresh-clone CI run of commit d572813 (2026-12-25) on the extracted
 core unless it says otherwise.
 
 .. list-table::
@@ -27,11 +27,11 @@ core unless it says otherwise.
      - Riso of 250 Ohm (rppd) per side between op-amp 2's outputs and outp/outn, after Rf
        and C1. The ADC pole near 180 MHz costs under 0.1 % of the -3 dB frequency.
      - pm_dm2 (stb) and fdb_overshoot (fdbstep, loaded with Riso and the ADC) at every
-       corner. CI run: pm_dm2 46.0 to 47.1 degrees at every corner, met, after Rf of 1.5 kOhm
+       corner. CI run: pm_dm2 45.7 to 46.8 degrees at every corner, met, after Rf of 1.5 kOhm
        and 0.2 pF of compensation in fdb_out; fdb_overshoot 14.2 % at tt, met (8.8 % with
-       fdb_out's earlier 0.26 pF); at the other corners the op-amps inside the testbench sit in
-       the start-up latch after ngspice's transient fallback, so there is no figure (see the
-       design notes).
+       fdb_out's earlier 0.26 pF); at the other corners the testbench's operating point comes
+       only from ngspice's transient fallback, which leaves the buffers in a state where they
+       do not follow the step, so there is no figure (see the design notes).
    * - R2
      - A buffer whose pairs follow the input common mode makes O follow Z, and the loop
        X, Rf, Z, O has a gain of Rz/Rf of about 300. cmfb_o then moves O by about 1/300 and
@@ -42,9 +42,9 @@ core unless it says otherwise.
        input to output must be -20 dB or less.
      - Own row fdb_cmgain (fdbcm), own rows inphase_x1 and inphase_x2 (stb, peak of the
        in-phase loop through the x pins, at most -6 dB), and the six pm_cm rows. CI run:
-       fdb_cmgain -20.8 to -28.2 dB, met at every corner (both buffers, schematic); inphase_x1
-       -11.0 to -15.3 dB and
-       inphase_x2 -12.5 to -13.7 dB, met; the common-mode margins 57.4 degrees or more, met,
+       fdb_cmgain -20.7 to -28.1 dB, met at every corner (both buffers, schematic); inphase_x1
+       -10.8 to -15.2 dB and
+       inphase_x2 -12.3 to -13.4 dB, met; the common-mode margins 57.0 degrees or more, met,
        with the Z loop on its own cmfb cell (see the design notes).
    * - R3
      - Cg split as C/2 across y+ and y- removes the only common-mode pole at y. The path
@@ -59,9 +59,9 @@ core unless it says otherwise.
        1 MHz fundamental is never computed and reject_db has no value.
      - major
      - nfreqs set to 11 in the tran bench.
-     - main_reject_tt and main_reject. CI run: main_reject_tt 26.0 dB, met; main_reject 26.0 to
-       32.1 dB at tt, slow_hot and slow_cold, and 19.2 dB at fast_cold, missed (see the design
-       notes).
+     - main_reject_tt and main_reject. CI run: main_reject_tt 27.3 dB, met; main_reject 27.3 to
+       33.5 dB at tt, slow_hot and slow_cold, and 20.4 dB at fast_cold, met after the network
+       was sharpened (19.2 dB in the CI run of 3b2f446; see the design notes).
    * - R5
      - A 10 us supply ramp couples tens of nA into the bias gates, which starts a
        self-biased loop whose start-up branch is cut, so a ramp-only bench passes a dead
@@ -76,9 +76,11 @@ core unless it says otherwise.
      - startup at every corner, and the fault tests/faults/startup_cut.patch. The dead
        start is a 10 ns supply step, and a fourth case holds X and O at 0 V with switches of
        the testbench. On the schematic startup gave 1.5 to 3.2 us and caught the fault (design
-       runs). CI run: no figure at any corner; on the extracted core the filter falls back into
-       the feedback-pair-off state after each exit (design runs, see the design notes), so
-       the row and the fault are open.
+       runs). CI run: no figure at any corner, because each case takes 7 to 16 minutes on the
+       two extracted cores, over the 12 minute limit. Design runs of the cases: the 10 us ramp
+       settles in 6.4 us at tt and 7.8 us at the slow corners but not at fast_cold, and the
+       fourth case cycles at slow_cold (see the design notes), so the row and the fault are
+       open.
    * - R6
      - Counting the start-up time from the end of the ramp gives no value or a negative
        one, because the bias regenerates near 1.3 to 1.6 V and settles during the ramp.
@@ -94,8 +96,8 @@ core unless it says otherwise.
      - 4.265 MHz +- 0.5 % at tt with Rs, wire loads and the op-amps in place; op-amp
        bandwidth, K2 error and y-node capacitance together within +- 1.0 % between tt and
        each extreme.
-     - f3db at slow_hot and fast_cold, and model_f3db. CI run: f3db 4.265 MHz at tt, 3.49 at
-       slow_hot, 3.58 at slow_cold and 5.26 at fast_cold, met. model_f3db is not built yet.
+     - f3db at slow_hot and fast_cold, and model_f3db. CI run: f3db 4.266 MHz at tt, 3.49 at
+       slow_hot, 3.58 at slow_cold and 5.27 at fast_cold, met. model_f3db is not built yet.
    * - R8
      - The noise budget has about 2 % margin at slow_hot. The resistors take 42.1 nV,
        op-amp noise is amplified by 1.26 and 1.16, and flicker of 1 um devices adds about
@@ -103,7 +105,7 @@ core unless it says otherwise.
      - major
      - Budget at slow_hot: both op-amps together at most 24 nV; pair gm of 1.2 mS with
        L of 1 um or more; Z replicas at Vov of 0.4 V or more; 0.2 mA more supply budget.
-     - noise at slow_hot. CI run: 32.1 nV/rtHz at tt and 41.1 at slow_hot, met.
+     - noise at slow_hot. CI run: 32.9 nV/rtHz at tt and 42.2 at slow_hot, met.
    * - R9
      - The level shift drawing its current from the supply, as in equation 4, spreads by
        over ten times between slow_cold and fast_cold and is likely cut off at slow_cold,
@@ -113,7 +115,7 @@ core unless it says otherwise.
        the loads at each gp node) and their gates come from the class-AB replica in the
        bias cell.
      - fdb_overshoot and pm_dm1, pm_dm2 at slow_cold; the crossing runs. CI run: pm_dm1
-       50.8 and pm_dm2 47.1 degrees at slow_cold, met; fdb_overshoot has no figure there (see R1). The
+       51.6 and pm_dm2 46.8 degrees at slow_cold, met; fdb_overshoot has no figure there (see R1). The
        crossing runs (make crossings) were made in part on an earlier netlist (design notes).
    * - R10
      - A mismatch sample whose operating point lands in the zero-current state, or with a
@@ -123,9 +125,10 @@ core unless it says otherwise.
      - Each psrr and offset sample measures its own 100 kHz gain and prints no figure
        unless it lies within 7.9 to 8.5 dB.
      - psrr and offset_stretch. CI run: the guard holds back every sample whose 100 kHz
-       gain is off. On the extracted core 14 of 30 slow_cold and 12 of 30 slow_hot samples
-       land in such a state (the start-up latch, reached through ngspice's transient
-       fallback), so psrr is open (see the pending list).
+       gain is off. On the extracted core 13 of 30 slow_cold, 8 of 30 slow_hot, 3 of 30 tt
+       and 1 of 30 fast_cold samples give no figure (reached only through ngspice's transient
+       fallback, they land in such a state or run past the 6 minute limit), and the worst of
+       the rest is 39.6 dB at slow_cold, so psrr is open (see the pending list).
    * - S1
      - A common mode that leaves its band after a dead start and latches near a rail
        gives its last exit as the start-up time, and the supply current, compared with
@@ -147,8 +150,7 @@ core unless it says otherwise.
        stepped with x read, then z stepped with o read. The worst overshoot of both edges
        of all five cases is the figure.
      - fdb_overshoot. Built. CI run: 14.2 % at tt, met (8.8 % with fdb_out's earlier 0.26 pF);
-       at the other corners the op-amps inside the testbench sit in the start-up latch after
-       ngspice's transient fallback, so there is no figure (see R1).
+       at the other corners there is no figure (see R1).
    * - R11
      - The first cut's 12/2 um pairs at 40 uA need a gate-source voltage of 1.15 V at ss and
        -40 C, so at 2.7 V the tails sit at 0.28 to 0.31 V, out of saturation, and the
@@ -156,7 +158,7 @@ core unless it says otherwise.
      - major
      - Two buffers with wide pairs in moderate inversion and rppd for range (fdb_in and
        fdb_out); tails at 0.3 V or more at 2.7 V.
-     - fdbcm on both buffers and thd at every corner. CI run: fdb_cmgain -20.8 to -28.2 dB, met
+     - fdbcm on both buffers and thd at every corner. CI run: fdb_cmgain -20.7 to -28.1 dB, met
        at every corner (both buffers,
        schematic), and tail_min_v of op-amp 2 0.32 V at slow_cold and 0.38 to 0.39 V
        elsewhere, at 2.7 V.
@@ -166,8 +168,8 @@ core unless it says otherwise.
      - major
      - fdb_out sized for a full-steering range of about +-0.7 V (192/1 um pairs, split 60 uA
        tails, 5.7 kOhm halves).
-     - thd at every corner. CI run: thd at 2.7 V -53.6 dBc at tt, -55.1 at slow_hot, -45.1 at
-       slow_cold and -52.8 at fast_cold, met (0.1 dB of margin at slow_cold).
+     - thd at every corner. CI run: thd at 2.7 V -53.9 dBc at tt, -55.2 at slow_hot, -45.7 at
+       slow_cold and -53.3 at fast_cold, met (0.7 dB of margin at slow_cold).
    * - R13
      - The first cut's nine short cmc units per gate node gave 34 % of the filter's noise
        power at tt, more than the pairs.
@@ -175,7 +177,7 @@ core unless it says otherwise.
      - Quiet loads: long degenerated PMOS sources, cmc steering a quarter in fdb_in. fdb_out
        keeps more cmc units, because its noise is divided by the gain ahead of it.
      - noise at every corner, and the breakdown by block in the design notes. CI run:
-       noise met at every corner (25.9 to 41.1 nV/rtHz); fdb_out gives under
+       noise met at every corner (26.5 to 42.2 nV/rtHz); fdb_out gives under
        0.5 % of the noise power (schematic).
    * - R14
      - For a given range a pair's noise power goes as kT times range over tail current, so
@@ -183,25 +185,25 @@ core unless it says otherwise.
        alone needs.
      - major
      - Larger unit capacitors and a smaller R; fdb_in on 140 uA tails with 1.0 kOhm halves.
-     - noise at every corner. CI run: noise 32.1 nV/rtHz at tt and 41.1 at slow_hot (see R8).
+     - noise at every corner. CI run: noise 32.9 nV/rtHz at tt and 42.2 at slow_hot (see R8).
    * - R15
      - Peaking of 0.45 to 0.53 dB put the 1 MHz transient gain at 8.46 dB at slow_hot,
        0.04 dB inside the main_gain row.
      - major
      - Peaking at most 0.3 dB at every corner. The plan asked for it from op-amp bandwidth;
-       the design takes it from a lower K2 with section 1 carrying the gain at its own Q
-       (C1 at 0.82 of Cg), because the differential loop needed 4 pF at Z (see the design
-       notes).
-     - peaking and main_gain at every corner. CI run: peaking 0.08 to 0.14 dB and main_gain
-       8.24 to 8.29 dB at every corner, met.
+       the design takes it from a lower K2 with section 1 carrying the gain (C1 at 0.9 of
+       Cg), because the differential loop needed 4 pF at Z (see the design notes).
+     - peaking and main_gain at every corner. CI run: peaking 0.22 to 0.30 dB (0.304 at
+       slow_hot, 0.004 dB over the 0.3 dB aimed at, with the knee sharpened for the 10 MHz
+       rejection) and main_gain 8.27 to 8.36 dB at every corner, met.
    * - R16
      - A return ratio that crosses unity three times, as the X loops do through the
        Sallen-Key path, can have its worst margin at an earlier crossing than the last.
      - major
      - The worst margin over every unity crossing.
      - stb and corestb. Built; the method gives the last-crossing figure on a loop with one
-       crossing (design run). CI run: core_pm_cm 64.7 (fast_cold) to 71.5, set by the O loop,
-       with the Z loop at 89.1 to 104.0 degrees, met.
+       crossing (design run). CI run: core_pm_cm 64.3 (fast_cold) to 71.3, set by the O loop,
+       with the Z loop at 88.2 to 103.3 degrees, met.
    * - R17
      - The first cut oscillated in common mode while the supply passed 1.6 to 2.2 V, so the
        1 ms ramp of startup stopped at its point limit and gave no figure.
@@ -209,7 +211,8 @@ core unless it says otherwise.
      - The bias released only above a supply threshold with hysteresis (uvlo), after the
        fixed-supply runs showed the band.
      - startup with every case complete, the start-up fault, and the fixed-supply runs
-       (make supply). CI run: the fixed-supply runs at tt and slow_hot are in the design notes; startup is
+       (make supply). The fixed-supply runs at tt and slow_hot are in the design notes, made
+       on the netlists before the clamp changes and the integrator floors. CI run: startup is
        open on the extracted core (see R5).
    * - R18
      - The noise budget of the passive parts was scaled from the first cut's 8.14 kOhm, so
@@ -237,14 +240,15 @@ core unless it says otherwise.
        the feedback pair's tail is about 0.15 V low, and is off in normal operation.
      - the fourth startup case (bias running, X and O held at 0 V by switches of the
        testbench until 10 ns). CI run: the case is part of startup (see R5); on the schematic the fourth case started
-       in 2.0 us at tt (design run).
+       in 2.0 us at tt, and on the drawn core at slow_cold it still cycles after the clamp and
+       anti-windup changes (design runs, see the design notes).
    * - R21
      - A split-tail source follows its gate, so at the peaks of a 1 Vpp output at slow_cold
        the low device's source falls about 0.19 V below its quiet value.
      - major
      - tail_min_v, the lowest tail voltage of op-amp 2's fdb_out over the last cycle, at
        least the sink's Vdsat + 50 mV; fdb_out's sinks at a Vdsat of 0.2 V or less.
-     - tail_min_v of the thd testbench. CI run: 0.31 V at slow_cold against a Vdsat + 50 mV of 0.25 V or less, met.
+     - tail_min_v of the thd testbench. CI run: 0.32 V at slow_cold against a Vdsat + 50 mV of 0.25 V or less, met.
    * - R22
      - A trip point set by one gate-source voltage moves about 0.3 V between slow_cold and
        ff at 125 C, which the 2.2 to 2.6 V window cannot hold.

@@ -58,7 +58,7 @@ xbalance balance balance vdd vdd sg13_hv_pmos w=2u l=0.5u $ keeps both pair drai
 
 * The cell of the Z loop. On the drawn core the wiring couples Z to fdb_out's tails and pair
 * drains, and with cmfb's 105 kOhm the Z loop kept 36 to 57 degrees. A quarter of the
-* degeneration moves the integral zero of the loop well under its crossover: 89 to 104 degrees
+* degeneration moves the integral zero of the loop well under its crossover: 88 to 103 degrees
 * on the extracted core at the four corners (corestb, final CI run in the design notes). Only
 * the degeneration differs from cmfb; it is a copy because the layout script and the lvs
 * schematic take no subcircuit parameters.

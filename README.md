@@ -29,58 +29,61 @@ are 7.5 pF (cap_cmim), Rf is 1.5 kOhm. The design notes give the reasons.
 
 The figures below are from the extracted core (kit transistors, rppd, cap_cmim and the
 capacitance of the drawn fdcfoa_core), made by `signoff run signoff/kawlpf.toml` in the
-fresh-clone CI run of 2026-12-24 on commit 3b2f446 (later commits change only the documents
-and the reasons in the pending list). A cross marks a figure that misses its limit, and
+fresh-clone CI run of 2026-12-25 on commit d572813 (later commits change only the documents,
+one comment and the reasons in the pending list). A cross marks a figure that misses its limit, and
 "none" a run that gave no figure. Rows without a corner run only where the specification
 states them. psrr gives the worst of the mismatch samples that gave a figure at each corner,
-and offset_stretch the sigma of 30 samples at tt. Every row not yet met, and every part not
-built yet, is listed with its reason in `signoff/pending`.
+and offset_stretch the sigma of the tt samples that gave one. Every row not yet met, and
+every part not built yet, is listed with its reason in `signoff/pending`.
 
 | row | limit | unit | tt | slow_hot | slow_cold | fast_cold |
 |---|---|---|---|---|---|---|
-| gain | ≥ 7.9 and ≤ 8.5 | dB | 8.20 | 8.20 | 8.20 | 8.21 |
-| f3db | ≥ 3.4 and ≤ 5.4 | MHz | 4.265 | 3.49 | 3.58 | 5.26 |
-| peaking | ≤ 0.8 | dB | 0.10 | 0.14 | 0.12 | 0.08 |
-| thd (2.7 V) | ≤ -45 | dBc | -53.6 | -55.1 | -45.1 | -52.8 |
-| thd_stretch (2.7 V, stretch) | ≤ -55 | dBc | -53.6 ✗ | -55.1 | -45.1 ✗ | -52.8 ✗ |
-| noise | ≤ 50 | nV/rtHz | 32.1 | 41.1 | 30.4 | 25.9 |
-| psrr | ≥ 40 | dB | 46.9 (30 of 30) | 38.9 (18 of 30) ✗ | 42.6 (16 of 30) ✗ | 49.8 (29 of 30) ✗ |
+| gain | ≥ 7.9 and ≤ 8.5 | dB | 8.20 | 8.19 | 8.19 | 8.20 |
+| f3db | ≥ 3.4 and ≤ 5.4 | MHz | 4.266 | 3.49 | 3.58 | 5.27 |
+| peaking | ≤ 0.8 | dB | 0.26 | 0.30 | 0.28 | 0.22 |
+| thd (2.7 V) | ≤ -45 | dBc | -53.9 | -55.2 | -45.7 | -53.3 |
+| thd_stretch (2.7 V, stretch) | ≤ -55 | dBc | -53.9 ✗ | -55.2 | -45.7 ✗ | -53.3 ✗ |
+| noise | ≤ 50 | nV/rtHz | 32.9 | 42.2 | 31.2 | 26.5 |
+| psrr | ≥ 40 | dB | 45.4 (27 of 30) ✗ | 39.9 (22 of 30) ✗ | 39.6 (17 of 30) ✗ | 46.8 (29 of 30) ✗ |
 | iq | ≤ 2.6 | mA | 2.57 |  |  |  |
-| offset_stretch (stretch) | ≤ 5 | mV | 9.2 ✗ |  |  |  |
-| pm_cmx1 | ≥ 55 | deg | 107.6 | 107.0 | 103.9 | 87.2 |
-| pm_cmz1 | ≥ 55 | deg | 88.4 | 88.2 | 105.2 | 91.2 |
-| pm_cmo1 | ≥ 55 | deg | 85.2 | 84.9 | 86.7 | 81.6 |
-| pm_cmx2 | ≥ 55 | deg | 101.2 | 109.8 | 99.0 | 83.7 |
-| pm_cmz2 | ≥ 55 | deg | 87.6 | 86.5 | 108.8 | 90.6 |
-| pm_cmo2 | ≥ 55 | deg | 61.4 | 62.1 | 63.5 | 57.4 |
-| pm_dm1 | ≥ 45 | deg | 50.8 | 50.5 | 50.8 | 50.0 |
-| pm_dm2 | ≥ 45 | deg | 47.0 | 46.0 | 47.1 | 46.6 |
+| offset_stretch (stretch) | ≤ 5 | mV | none (6.3 from 27 of 30) ✗ |  |  |  |
+| pm_cmx1 | ≥ 55 | deg | 106.2 | 106.4 | 104.3 | 86.9 |
+| pm_cmz1 | ≥ 55 | deg | 87.5 | 87.6 | 104.2 | 89.8 |
+| pm_cmo1 | ≥ 55 | deg | 86.0 | 85.9 | 87.6 | 82.3 |
+| pm_cmx2 | ≥ 55 | deg | 101.1 | 109.3 | 98.8 | 83.1 |
+| pm_cmz2 | ≥ 55 | deg | 86.8 | 86.0 | 107.8 | 89.3 |
+| pm_cmo2 | ≥ 55 | deg | 61.0 | 61.8 | 63.1 | 57.0 |
+| pm_dm1 | ≥ 45 | deg | 51.7 | 51.4 | 51.6 | 50.8 |
+| pm_dm2 | ≥ 45 | deg | 46.7 | 45.7 | 46.8 | 46.4 |
 | fdb_overshoot | ≤ 15 | % | 14.2 | none ✗ | none ✗ | none ✗ |
 | startup | ≤ 20 | us | none ✗ | none ✗ | none ✗ | none ✗ |
-| main_gain_tt | ≥ 7.9 and ≤ 8.5 | dB | 8.26 |  |  |  |
-| main_reject_tt | ≥ 20 | dB | 26.0 |  |  |  |
-| main_gain | ≥ 7.9 and ≤ 8.5 | dB | 8.26 | 8.29 | 8.28 | 8.24 |
-| main_reject | ≥ 20 | dB | 26.0 | 32.1 | 31.4 | 19.2 ✗ |
+| main_gain_tt | ≥ 7.9 and ≤ 8.5 | dB | 8.30 |  |  |  |
+| main_reject_tt | ≥ 20 | dB | 27.3 |  |  |  |
+| main_gain | ≥ 7.9 and ≤ 8.5 | dB | 8.30 | 8.36 | 8.34 | 8.27 |
+| main_reject | ≥ 20 | dB | 27.3 | 33.5 | 32.8 | 20.4 |
 | model_f3db | ≤ 3 | % | not built | not built | not built | not built |
-| fdb_cmgain (own) | ≤ -20 | dB | -20.8 | -25.2 | -26.5 | -28.2 |
-| inphase_x1 (own) | ≤ -6 | dB | -15.3 | -11.0 | -12.0 | -14.7 |
-| inphase_x2 (own) | ≤ -6 | dB | -13.7 | -12.5 | -12.8 | -12.7 |
+| fdb_cmgain (own) | ≤ -20 | dB | -20.7 | -25.1 | -26.4 | -28.1 |
+| inphase_x1 (own) | ≤ -6 | dB | -15.2 | -10.8 | -11.8 | -14.5 |
+| inphase_x2 (own) | ≤ -6 | dB | -13.4 | -12.3 | -12.5 | -12.3 |
 | rppd_noise (own) | ≥ 0.95 and ≤ 1.05 | | 1.000 | 1.000 |  |  |
 
-psrr counts the samples that gave a figure; a sample whose operating point lands in a wrong
-state (its 100 kHz gain outside 7.9 to 8.5 dB) gives none. Those are the samples that Newton
-does not solve: ngspice's transient fallback lands them in the start-up latch, the state with
-the feedback pairs cut off, and the same latch keeps the start-up row and fdb_overshoot at
-the other corners without a figure. fdb_cmgain runs the buffers alone on their schematics.
-The design notes give the causes of every miss. thd at slow_cold keeps 0.1 dB of margin,
-pm_cmo2 at fast_cold 2.4 degrees and fdb_overshoot at tt 0.8 %.
+psrr is judged on all 30 samples at each corner, so a corner whose samples did not all give
+a figure counts as missed. A sample gives none when its operating point lands in a wrong
+state (its 100 kHz gain outside 7.9 to 8.5 dB) or when it runs past the testbench's 6 minute
+limit; these are the samples that Newton does not solve and that ngspice's transient
+fallback carries. The same fallback leaves the step testbench without a figure at three
+corners. The start-up row gives no figure within its 12 minute limit at any corner;
+design runs of its cases are in the design notes. fdb_cmgain runs the buffers alone on their
+schematics. The design notes give the causes of every miss. pm_dm2 at slow_hot keeps 0.7
+degrees of margin, thd at slow_cold 0.7 dB, main_reject at fast_cold 0.4 dB and
+fdb_overshoot at tt 0.8 %.
 
 fdcfoa_core (`signoff run signoff/fdcfoa_core.toml`, same CI run): SIGNOFF PASS. DRC zero
 errors, LVS match, extraction (capacitance only), the planted substrate-tie fault caught;
-230.4 by 1370.8 um, 271 devices drawn as 525 fingers and pieces. core_pm_cm, the worst of the
-three common-mode loops of one extracted core wired as op-amp 2, is 69.3 degrees at tt, 70.1
-at slow_hot, 71.5 at slow_cold and 64.7 at fast_cold (the O loop; the Z loop keeps 89.1 to
-104.0).
+230.4 by 1377.7 um, 273 devices drawn as 527 fingers and pieces. core_pm_cm, the worst of the
+three common-mode loops of one extracted core wired as op-amp 2, is 69.0 degrees at tt, 69.9
+at slow_hot, 71.3 at slow_cold and 64.3 at fast_cold (the O loop; the Z loop keeps 88.2 to
+103.3).
 
 ![differential response at tt](doc/plots/response_tt.png)
 
@@ -122,11 +125,13 @@ testbenches to the specification's limits at every corner. Its last line is the 
 | `make test` | the test command of continuous integration: the layout and its own rule check, `signoff run` on every configuration in `signoff/`, then pytest, then the pending list and each verdict |
 
 `.ci/run` installs the system tools that the tests use and calls `make test`, which builds the
-Python environment in `build/venv` first. On a fresh clone of 3b2f446 with 8 cores and an
-empty HOME it took 2979 s on 2026-12-24, of which the filter's spec check took 2198 s and its
-start-up fault 727 s, over the 30 minutes that CI aims at (see the design notes). That run
+Python environment in `build/venv` first. On a fresh clone of d572813 with 8 cores and an
+empty HOME it took 3276 s on 2026-12-25, of which the filter's spec check took 2505 s and its
+start-up fault 726 s, over the 30 minutes that CI aims at (see the design notes). That run
 ended with SIGNOFF PASS for fdcfoa_core and SIGNOFF OPEN for kawlpf (every failure on the
-pending list), and 66 pytest cases passed.
+pending list), and 66 pytest cases passed. offset_stretch gave no figure there because 3 of
+its 30 samples ran past the 6 minute limit; the sigma of the 27 that finished, read from their
+logs, is 6.3 mV.
 
 ## Layout of the project
 
