@@ -725,8 +725,14 @@ The filter does not start on the drawn core (open)
    its 12 minute limit. The row stays in pending. What remains is the excursion to the upper
    rail after each release: the floor still leaves the integrators at full output, and a
    floor nearer the working level, a ceiling, or a clamp that regulates the feedback tail
-   instead of switching are the next steps. The planted start-up fault cannot be counted as
-   caught while the row itself fails.
+   instead of switching are the next steps. Two of them were tried on case 4 at ss after the
+   final CI run and are not in the netlists: floor followers four times wider (floor at
+   1.15 V instead of 1.09 V), or fdb_in's clamp sinks at 100 uA instead of 150 uA. Each
+   settles case 4 there within 5 us (design runs on copies of the extracted netlist); the
+   other cases and corners were not run with them. Each such run took 30 minutes of
+   simulation although the filter was settled after 5 us, so the time of the testbench is
+   a problem of its own. The planted start-up fault cannot be counted as caught while the
+   row itself fails.
 
 The 10 MHz rejection at fast_cold
    Cause: with f3db at 5.26 MHz at fast_cold (the RC product's low corner), the 10 MHz tone
