@@ -47,8 +47,8 @@ xint_degenerate vdd int_degenerated vss rppd w=0.5u l=192u $ 100 kohm sets the g
 * anti-windup
 * While a loop is saturated (at power-up, or with a feedback pair cut off) cint would run down
 * to vss, and on release drive its common mode to the far rail. A follower from the reference
-* holds it about 0.4 V under its working level, where int_source carries about 5 uA.
-xint_floor vdd follow_vcm integrator vss sg13_hv_nmos w=2u l=1u $ off by 0.4 v or more in normal operation
+* holds it under its working level, about 0.4 V under at ss, -40 C and 2.7 V.
+xint_floor vdd follow_vcm integrator vss sg13_hv_nmos w=2u l=1u $ off in normal operation, 0.4 v from conducting at ss, -40 c
 
 * output diode and its twin
 xoutput cmo cmo vdd vdd sg13_hv_pmos w=1.6u l=0.5u $ 0.8 cmo unit: 8 uA here is 10 uA in each consumer unit
@@ -111,8 +111,8 @@ xint_degenerate vdd int_degenerated vss rppd w=0.5u l=192u $ 100 kohm sets the g
 * anti-windup
 * While a loop is saturated (at power-up, or with a feedback pair cut off) cint would run down
 * to vss, and on release drive its common mode to the far rail. A follower from the reference
-* holds it about 0.4 V under its working level, where int_source carries about 5 uA.
-xint_floor vdd follow_vcm integrator vss sg13_hv_nmos w=2u l=1u $ off by 0.4 v or more in normal operation
+* holds it under its working level, about 0.4 V under at ss, -40 C and 2.7 V.
+xint_floor vdd follow_vcm integrator vss sg13_hv_nmos w=2u l=1u $ off in normal operation, 0.4 v from conducting at ss, -40 c
 
 * output diode and its twin
 xoutput cmo cmo vdd vdd sg13_hv_pmos w=1.6u l=0.5u $ 0.8 cmo unit: 8 uA here is 10 uA in each consumer unit

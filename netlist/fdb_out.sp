@@ -70,7 +70,7 @@ xclamp_reference vss mid_input clamp_common clamp_common sg13_hv_pmos w=32u l=1u
 xclamp_offset clamp_common clamp_shift vss rppd w=0.5u l=115u $ 58 kohm at 5 uA, 0.29 V
 xclamp_bleed clamp_shift nbias vss vss sg13_hv_nmos w=2u l=2u $ half nbias unit, 5 uA
 xclamp_sense clamp_gate mid_feedback clamp_shift clamp_shift sg13_hv_pmos w=32u l=1u $ matches clamp_reference, own well
-xclamp_idle clamp_gate nbias vss vss sg13_hv_nmos w=1u l=2u $ 2.5 uA, lets go of the drains within 0.1 us
+xclamp_idle clamp_gate nbias vss vss sg13_hv_nmos w=1u l=2u $ 2.5 uA, so the clamp lets go soon after o is back; 0.6 uA held it on for microseconds
 xclamp_diode clamp_gate clamp_gate vss vss sg13_hv_nmos w=0.5u l=0.5u $ mirror input
 xclamp_p drain_p clamp_gate vss vss sg13_hv_nmos w=40u l=0.5u ng=8 $ 80 times the mirror input
 xclamp_n drain_n clamp_gate vss vss sg13_hv_nmos w=40u l=0.5u ng=8 $ same as clamp_p

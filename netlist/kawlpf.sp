@@ -3,8 +3,8 @@
 * section 1, k1 = 1.34 with c1 at 0.9 of cg
 * The op-amps add q to both sections. Section 2's gain is lowered to take out most of it, and
 * section 1 carries the gain it loses. With k2 at 1.89 the knee was too soft for the 10 mhz
-* rejection at fast_cold (19.2 db); k2 = 1.95 and c1 at 0.9 of cg give 20.3 db, within 0.3 db
-* of peaking, and keep the second differential loop at 45 degrees.
+* rejection at fast_cold (19.2 db); k2 = 1.95 and c1 at 0.9 of cg give 20.4 db with 0.22 to
+* 0.30 db of peaking, and keep the second differential loop above 45 degrees.
 xr1ap inp a1p vss rppd w=2u l=32.22u    $ 4.20 kohm, the 100 ohm source brings it to r1
 xr1an inn a1n vss rppd w=2u l=32.22u    $ same as r1ap
 xr1bp a1p y1p vss rppd w=2u l=33.11u   $ r1 = 4.32 kohm

@@ -30,7 +30,7 @@ are 7.5 pF (cap_cmim), Rf is 1.5 kOhm. The design notes give the reasons.
 The figures below are from the extracted core (kit transistors, rppd, cap_cmim and the
 capacitance of the drawn fdcfoa_core), made by `signoff run signoff/kawlpf.toml` in the
 fresh-clone CI run of 2026-12-25 on commit d572813 (later commits change only the documents,
-one comment and the reasons in the pending list). A cross marks a figure that misses its limit, and
+netlist comments and the reasons in the pending list). A cross marks a figure that misses its limit, and
 "none" a run that gave no figure. Rows without a corner run only where the specification
 states them. psrr gives the worst of the mismatch samples that gave a figure at each corner,
 and offset_stretch the sigma of the tt samples that gave one. Every row not yet met, and
