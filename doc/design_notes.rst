@@ -769,7 +769,9 @@ Continuous integration takes 50 minutes on the extracted core (open)
    took 3276 s (spec 2505 s, faults 726 s): the start-up testbench, now slow because the
    filter leaves the cut-off state and each case runs 7 to 16 minutes on the two extracted
    cores, still runs into its 12 minute limit at every corner, and mismatch samples that only
-   the transient fallback solves run up to their 6 minute limit. Open.
+   the transient fallback solves run up to their 6 minute limit. The short start-up cases now
+   run at a relative tolerance of 1e-4 and only the 1 ms ramp keeps 1e-5; how much time that
+   saves was not measured. Open.
 
 noise gave no figure with klu
    Cause: ngspice's noise analysis does not run with klu, so the first run of the filter on
