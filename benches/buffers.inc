@@ -14,11 +14,13 @@
 xuvlo vdd vss enable enable_b uvlo
 xbias vdd vss nbias pbias abn abp enable enable_b bias
 xfdb1 ip in op on cmxi g1pp g1np g1pn g1nn vdd vss nbias pbias abn abp fdb_in
-xmirror g1pp g1np g1pn g1nn zp zn cmzi vdd vss nbias pbias xzmirror
+xmirror g1pp g1np g1pn g1nn op on zp zn cmzi vdd vss nbias pbias xzmirror
 xczp zp vss cap_cmim w=51.6u l=51.6u
 xczn zn vss cap_cmim w=51.6u l=51.6u
-xcmx op on vcm cmxi vdd vss nbias pbias cmfb
-xcmz zp zn vcm cmzi vdd vss nbias pbias cmfb
+* o held at vcm: the x loop's reference is an o loop cell that senses vcm
+xcmref vcm vcm vcm cmref ocm_level vdd vss nbias pbias cmfb
+xcmx op on ocm_level cmxi vdd vss nbias pbias cmfb_x
+xcmz zp zn vcm cmzi vdd vss nbias pbias cmfb_z
 .ends bufin_alone
 
 * output buffer: bias cell and o common-mode loop
@@ -26,7 +28,7 @@ xcmz zp zn vcm cmzi vdd vss nbias pbias cmfb
 xuvlo vdd vss enable enable_b uvlo
 xbias vdd vss nbias pbias abn abp enable enable_b bias
 xfdb2 ip in op on cmoi g2pp g2np g2pn g2nn vdd vss nbias pbias abn abp fdb_out
-xcmo op on vcm cmoi vdd vss nbias pbias cmfb
+xcmo op on vcm cmoi ocm_level vdd vss nbias pbias cmfb
 .ends bufout_alone
 
 * loads of op-amp 1's input buffer: rf to o1, here held at vcm, and rg

@@ -34,9 +34,15 @@ xsink_feed sink_gate pbias vdd vdd sg13_hv_pmos w=4u l=2u $ half unit, 5 uA
 xsink_diode sink_gate sink_gate vss vss sg13_hv_nmos w=16u l=2u ng=4 $ an eighth of the unit current density
 
 * class-ab replica, pmos side
-* The sink runs at low density because abp sits near 0.2 V on slow corners at 2.7 V.
-xpstack_sink abp sink_gate vss vss sg13_hv_nmos w=64u l=2u ng=16 $ 20 uA, vdsat near 0.12 V
-xpfloat_replica abp abp pstack_mid vdd sg13_hv_pmos w=6u l=0.5u ng=2 $ two m10 at 10 uA each
+* abp sits near 0 v at the falling edge of the threshold on slow corners, too low for any sink,
+* so the replica's drain is a node of its own, held by the sink, and a follower drives abp.
+* That drain sits a vgs above abp, 0.6 v less across the replica than as a diode, so the replica
+* is a quarter wider, which keeps abp within about 13 mv of its former values from 2.7 to 3.6 v at the four corners.
 xpout_replica pstack_mid pstack_mid vdd vdd sg13_hv_pmos w=3u l=0.5u $ quarter m11 at a quarter of 80 uA
+xpfloat_replica pstack_drain abp pstack_mid vdd sg13_hv_pmos w=7.5u l=0.5u ng=2 $ two m10 at 10 uA each, a quarter wider
+xpstack_sink pstack_drain sink_gate vss vss sg13_hv_nmos w=64u l=2u ng=16 $ 20 uA, vdsat near 0.15 V
+xabp_follower vdd pstack_drain abp vss sg13_hv_nmos w=4u l=1u $ abp one vgs under the replica drain
+xabp_bleed abp sink_gate vss vss sg13_hv_nmos w=4u l=2u $ 1.25 uA, free to leave saturation, it only biases the follower
+xabp_cap vdd pstack_drain cap_cmim w=25u l=25u $ 1 pf to vdd, dominant pole of the replica loop
 
 .ends bias

@@ -7,42 +7,73 @@ xinput_p drain_p ip source_ip vss sg13_hv_nmos w=128u l=1u ng=8 $ moderate inver
 xinput_n drain_n in source_in vss sg13_hv_nmos w=128u l=1u ng=8 $ same as input_p
 xdegen_ip source_ip tail_input vss rppd w=4u l=15.3u $ 1.0 kohm half, the 140 ua tail keeps the range of 0.87 kohm at 160 ua
 xdegen_in source_in tail_input vss rppd w=4u l=15.3u $ same as degen_ip
-xtail_input tail_input tail_cascode sink_input vss sg13_hv_nmos w=224u l=1u ng=28 $ cascode, the input common mode moves the tail
-xsink_input sink_input tail_gate vss vss sg13_hv_nmos w=224u l=1u ng=28 $ 140 ua at vdsat near 0.12 v, within the iq row
+xtail_input tail_input tail_cascode sink_input vss sg13_hv_nmos w=224u l=0.5u ng=28 $ cascode, the input common mode moves the tail
+xsink_input sink_input tail_gate vss vss sg13_hv_nmos w=224u l=0.5u ng=28 $ 140 ua at vdsat near 0.09 v, so a tail at 0.25 v still carries it
 
 * feedback pair
 xfeedback_p drain_p on source_fp vss sg13_hv_nmos w=128u l=1u ng=8 $ matches the input pair
 xfeedback_n drain_n op source_fn vss sg13_hv_nmos w=128u l=1u ng=8 $ matches the input pair
 xdegen_fp source_fp tail_feedback vss rppd w=4u l=15.3u $ matches degen_ip
 xdegen_fn source_fn tail_feedback vss rppd w=4u l=15.3u $ matches degen_ip
-xtail_feedback tail_feedback tail_cascode sink_feedback vss sg13_hv_nmos w=224u l=1u ng=28 $ matches tail_input
-xsink_feedback sink_feedback tail_gate vss vss sg13_hv_nmos w=224u l=1u ng=28 $ matches sink_input
+xtail_feedback tail_feedback tail_cascode sink_feedback vss sg13_hv_nmos w=224u l=0.5u ng=28 $ matches tail_input
+xsink_feedback sink_feedback tail_gate vss vss sg13_hv_nmos w=224u l=0.5u ng=28 $ matches sink_input
 
 * tail bias
-* A wide-swing mirror, so the sinks copy the reference at the same 0.2 v drain voltage.
+* A wide-swing mirror, so the sinks copy the reference at the same drain voltage. A follower
+* drives the cascode line behind its capacitor, so the line is up within a microsecond.
 xtail_feed tail_gate pbias vdd vdd sg13_hv_pmos w=4u l=2u $ half pbias unit, 5 ua
-xtail_ref_cascode tail_gate tail_cascode tail_ref vss sg13_hv_nmos w=8u l=1u $ one 28th of the tail cascode
-xtail_ref tail_ref tail_gate vss vss sg13_hv_nmos w=8u l=1u $ one 28th of the sink
-xcascode_feed tail_cascode pbias vdd vdd sg13_hv_pmos w=4u l=2u $ half pbias unit, 5 ua
-xcascode_diode tail_cascode tail_cascode cascode_base vss sg13_hv_nmos w=8u l=1u $ cascode density
-xcascode_base cascode_base vss vss rppd w=0.5u l=78.6u $ 40 kohm, 0.2 v under the cascode
+xtail_ref_cascode tail_gate tail_cascode tail_ref vss sg13_hv_nmos w=8u l=0.5u $ one 28th of the tail cascode
+xtail_ref tail_ref tail_gate vss vss sg13_hv_nmos w=8u l=0.5u $ one 28th of the sink
+xcascode_feed cascode_ref pbias vdd vdd sg13_hv_pmos w=4u l=2u $ half pbias unit, 5 ua
+xcascode_diode cascode_ref cascode_ref cascode_mid vss sg13_hv_nmos w=8u l=0.5u $ follower density
+xcascode_level cascode_mid cascode_mid cascode_base vss sg13_hv_nmos w=8u l=0.5u $ cascode density
+xcascode_base cascode_base vss vss rppd w=0.5u l=59u $ 30 kohm, 0.15 v under the cascode
+xcascode_follow vdd cascode_ref tail_cascode vss sg13_hv_nmos w=8u l=0.5u $ diode density, so the line sits where the stack puts it
+xcascode_sink tail_cascode nbias vss vss sg13_hv_nmos w=2u l=2u $ half nbias unit, 5 ua
 * The input tail couples into the shared bias lines through the wide tail devices, and the
 * feedback tail would copy that as common-mode current, so both lines are held by capacitors.
 xtail_gate_cap tail_gate vss cap_cmim w=36.4u l=36.4u $ 2 pf
-xtail_cascode_cap tail_cascode vss cap_cmim w=81.4u l=81.4u $ 10 pf
+xtail_cascode_cap tail_cascode vss cap_cmim w=36.4u l=36.4u $ 2 pf behind the follower
+
+* catch devices
+* When a pair is cut off its tail falls until the tail cascode leaves saturation. A small pmos
+* pair on each tail compares the cascode's drain with its source. In normal operation the
+* reference side carries the current, and its mirror holds the catch gates at vss. Once the
+* cascode's drop is under about 0.1 v a pull-up raises the gates until the catch devices hold
+* the tail there, and the sink's current reaches both drains through them, so the gate-node
+* balance never depends on the pairs.
+xcatch_ip drain_p catch_input tail_input vss sg13_hv_nmos w=16u l=1u ng=2 $ passes 70 ua with its gate pulled up
+xcatch_in drain_n catch_input tail_input vss sg13_hv_nmos w=16u l=1u ng=2 $ same as the other side
+xcompare_input vss tail_input compare_input compare_input sg13_hv_pmos w=16u l=1u ng=2 $ sixteen times the reference side, so they balance about 0.1 v above the cascode source
+xcompare_input_ref sense_input sink_input compare_input compare_input sg13_hv_pmos w=1u l=1u $ reference side, at the cascode source
+xcompare_input_feed compare_input pbias vdd vdd sg13_hv_pmos w=0.8u l=4u $ twentieth of a unit, 0.5 ua
+xsense_input sense_input sense_input vss vss sg13_hv_nmos w=1u l=2u $ mirror input
+xrelease_input catch_input sense_input vss vss sg13_hv_nmos w=4u l=2u $ four times the sense, holds the catch gates at vss against the pull-up
+xcatch_input_pull catch_input pbias vdd vdd sg13_hv_pmos w=0.8u l=4u $ twentieth of a unit, 0.5 ua
+xcatch_fp drain_p catch_feedback tail_feedback vss sg13_hv_nmos w=16u l=1u ng=2 $ same as in the input tail
+xcatch_fn drain_n catch_feedback tail_feedback vss sg13_hv_nmos w=16u l=1u ng=2 $ same as in the input tail
+xcompare_feedback vss tail_feedback compare_feedback compare_feedback sg13_hv_pmos w=16u l=1u ng=2 $ same as in the input tail
+xcompare_feedback_ref sense_feedback sink_feedback compare_feedback compare_feedback sg13_hv_pmos w=1u l=1u $ same as in the input tail
+xcompare_feedback_feed compare_feedback pbias vdd vdd sg13_hv_pmos w=0.8u l=4u $ same as in the input tail
+xsense_feedback sense_feedback sense_feedback vss vss sg13_hv_nmos w=1u l=2u $ same as in the input tail
+xrelease_feedback catch_feedback sense_feedback vss vss sg13_hv_nmos w=4u l=2u $ same as in the input tail
+xcatch_feedback_pull catch_feedback pbias vdd vdd sg13_hv_pmos w=0.8u l=4u $ same as in the input tail
 
 * pair cascodes
 xcascode_p gpp ncascode_filtered drain_p vss sg13_hv_nmos w=80u l=0.5u ng=16 $ low drain impedance, the input gate-drain charge lands there
 xcascode_n gpn ncascode_filtered drain_n vss sg13_hv_nmos w=80u l=0.5u ng=16 $ same as cascode_p
 
 * cascode gate
-* A follower on the input tail sets the gate, so the pair drains track the input common mode over
-* supply and process. No current flows into the tail, and the filter holds the gate above 80 khz,
-* where the moving drains would push their own capacitance current into the gate nodes.
-xshift_feed ncascode pbias vdd vdd sg13_hv_pmos w=2u l=2u $ quarter unit, 2.5 ua
-xshift_res ncascode shift vss rppd w=0.5u l=491u $ 250 kohm, 0.62 v
+* Two pmos followers put the gate two source-gate drops above the input tail, so the pair drains
+* track the input common mode over supply and process. The filter between them holds the gate
+* above 1 mhz, where the moving drains would push their own capacitance current into the gate
+* nodes, and the second follower drives the line, so it is up within a microsecond of the bias.
+xshift_feed shift pbias vdd vdd sg13_hv_pmos w=2u l=2u $ quarter unit, 2.5 ua
 xshift_follow vss tail_input shift shift sg13_hv_pmos w=2u l=1u $ tail plus about 0.85 v
-xshift_filter ncascode ncascode_filtered vss rppd w=0.5u l=1964u $ 1 mohm, no dc current
+xshift_filter shift shift_filtered vss rppd w=0.5u l=491u $ 250 kohm
+xshift_filter_cap shift_filtered vss cap_cmim w=18.2u l=18.2u $ 0.5 pf, 125 ns
+xline_feed ncascode_filtered pbias vdd vdd sg13_hv_pmos w=4u l=2u $ half unit, 5 ua
+xline_follow vss shift_filtered ncascode_filtered ncascode_filtered sg13_hv_pmos w=4u l=1u $ shift plus about 0.85 v
 xshift_cap ncascode_filtered vss cap_cmim w=36.4u l=36.4u $ 2 pf
 
 * quiet loads
@@ -94,23 +125,5 @@ xfloat_ref_feed float_gate pbias vdd vdd sg13_hv_pmos w=8u l=2u $ pbias unit, 10
 * compensation
 xcomp_p drain_p op cap_cmim w=20u l=20u $ about 0.6 pf; 0.8 pf gave half a degree of differential margin and cost 2.4 db of thd at slow_cold
 xcomp_n drain_n on cap_cmim w=20u l=20u $ same as comp_p
-
-* start-up clamp
-* With the outputs near vss the feedback pair is cut off and the gate nodes settle high, which
-* holds the outputs there. A degenerated pmos pair compares the two tails. Once the feedback tail
-* is about 0.15 v below the input tail its current beats the bleeder, and the excess is mirrored
-* into sinks at the pair drains that pull the gate nodes down. At equal tails the bleeder takes the
-* whole sense current and the sinks carry none. The sink gates carry no capacitor, so the clamp
-* lets go as soon as the feedback tail is back. Held on by a capacitor it drove x to the upper
-* rail after every release, and the filter cycled back into the cut-off state.
-xclamp_supply clamp_top pbias vdd vdd sg13_hv_pmos w=4u l=2u $ half unit, 5 ua
-xclamp_sense clamp_gate tail_feedback clamp_sense_src clamp_sense_src sg13_hv_pmos w=4u l=1u $ small, weak inversion
-xclamp_refer vss tail_input clamp_refer_src clamp_refer_src sg13_hv_pmos w=4u l=1u $ same as clamp_sense
-xclamp_sense_deg clamp_top clamp_sense_src vss rppd w=0.5u l=78.6u $ 40 kohm, 0.2 v at the full 5 ua
-xclamp_refer_deg clamp_top clamp_refer_src vss rppd w=0.5u l=78.6u $ same as clamp_sense_deg
-xclamp_bleed clamp_gate nbias vss vss sg13_hv_nmos w=1.6u l=2u $ 4 ua, well above the 2.5 ua at balance
-xclamp_diode clamp_gate clamp_gate vss vss sg13_hv_nmos w=1u l=0.5u $ mirror input
-xclamp_p drain_p clamp_gate vss vss sg13_hv_nmos w=150u l=0.5u ng=10 $ 150 ua from the full 1 ua of excess
-xclamp_n drain_n clamp_gate vss vss sg13_hv_nmos w=150u l=0.5u ng=10 $ same as clamp_p
 
 .ends fdb_in

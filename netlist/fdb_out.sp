@@ -60,19 +60,17 @@ xm16 on gnn vss vss sg13_hv_nmos w=4u l=0.5u $ interface size, 80 uA
 xcomp_p drain_p op cap_cmim w=11.5u l=11.5u $ about 0.2 pF; 0.26 pF left the second differential loop under 45 degrees on the drawn core
 xcomp_n drain_n on cap_cmim w=11.5u l=11.5u $ same as comp_p
 
-* clamp
-* With the output near vss the feedback pair is off and the gate nodes take in more than they
-* pass on. The sense device then wins over the reference, whose source sits 0.3 V higher, and
-* the clamp pulls both pair drains down until the feedback sources rise again. In normal
-* operation the idle sink keeps the mirror gate at vss, so the clamp adds no transconductance.
-xclamp_feed clamp_common pbias vdd vdd sg13_hv_pmos w=8u l=2u $ pbias unit, 10 uA
-xclamp_reference vss mid_input clamp_common clamp_common sg13_hv_pmos w=32u l=1u $ weak inversion, own well
-xclamp_offset clamp_common clamp_shift vss rppd w=0.5u l=115u $ 58 kohm at 5 uA, 0.29 V
-xclamp_bleed clamp_shift nbias vss vss sg13_hv_nmos w=2u l=2u $ half nbias unit, 5 uA
-xclamp_sense clamp_gate mid_feedback clamp_shift clamp_shift sg13_hv_pmos w=32u l=1u $ matches clamp_reference, own well
-xclamp_idle clamp_gate nbias vss vss sg13_hv_nmos w=1u l=2u $ 2.5 uA, so the clamp lets go soon after o is back; 0.6 uA held it on for microseconds
-xclamp_diode clamp_gate clamp_gate vss vss sg13_hv_nmos w=0.5u l=0.5u $ mirror input
-xclamp_p drain_p clamp_gate vss vss sg13_hv_nmos w=40u l=0.5u ng=8 $ 80 times the mirror input
-xclamp_n drain_n clamp_gate vss vss sg13_hv_nmos w=40u l=0.5u ng=8 $ same as clamp_p
+* catch devices
+* Off in normal operation. When a pair device is cut off its tail falls until its catch device
+* conducts, near 0.25 v where the sink still carries its current, so the sink's current still
+* reaches that device's drain and the gate-node balance never depends on the pairs.
+xcatch_ip drain_p catch_gate tail_ip vss sg13_hv_nmos w=12u l=1u ng=2 $ 60 ua at a modest overdrive
+xcatch_in drain_n catch_gate tail_in vss sg13_hv_nmos w=12u l=1u ng=2 $ same as catch_ip
+xcatch_on drain_p catch_gate tail_on vss sg13_hv_nmos w=12u l=1u ng=2 $ same as catch_ip
+xcatch_op drain_n catch_gate tail_op vss sg13_hv_nmos w=12u l=1u ng=2 $ same as catch_ip
+xcatch_feed catch_gate pbias vdd vdd sg13_hv_pmos w=2u l=2u $ quarter pbias unit, 2.5 ua
+xcatch_diode catch_gate catch_gate catch_base vss sg13_hv_nmos w=0.5u l=1u $ catch density at 2.5 ua
+xcatch_base catch_base vss vss rppd w=0.5u l=196u $ 100 kohm, a catching tail sits near 0.25 v
+xcatch_cap catch_gate vss cap_cmim w=18.2u l=18.2u $ 0.5 pf against the drains' coupling
 
 .ends fdb_out

@@ -78,6 +78,37 @@ def check(solution, vdd):
             sys.exit(f"{node} is {value:.3f} V at vdd {vdd} V: not the working state")
 
 
+def series_junctions():
+    """Nets of a block that join two resistors and nothing else.
+
+    LVS merges such a pair into one resistor, so the extracted core has no net of that name.
+    """
+    found = set()
+    for block in ("uvlo", "bias", "fdb_in", "fdb_out", "xzmirror", "cmfb"):
+        ports, uses, name = set(), {}, None
+        for raw in (ROOT / "netlist" / f"{block}.sp").read_text().splitlines():
+            words = raw.split("$")[0].split()
+            if not words or words[0].startswith("*"):
+                continue
+            if words[0].lower() == ".subckt":
+                name, ports, uses = words[1], set(words[2:]), {}
+            elif words[0].lower() == ".ends":
+                found |= {(name, net) for net, kinds in uses.items()
+                          if net not in ports and kinds == ["res", "res"]}
+            elif name is not None:
+                nodes = [w for w in words[1:] if "=" not in w]
+                model, nodes = nodes[-1], nodes[:-1]
+                kind = "res" if model == "rppd" else "other"
+                for node in nodes[:2] if kind == "res" else nodes:
+                    uses.setdefault(node, []).append(kind)
+    return found
+
+
+SUBCIRCUITS = {"xuvlo": "uvlo", "xbias": "bias", "xfdb1": "fdb_in", "xfdb2": "fdb_out", "xmirror": "xzmirror",
+               "xcmx": "cmfb_x", "xcmz": "cmfb_z", "xcmo": "cmfb"}
+JUNCTIONS = series_junctions()
+
+
 def wanted(name):
     """The node's name in the filter with the drawn core, or None where it has no such net.
 
@@ -97,7 +128,14 @@ def wanted(name):
     if len(parts) == 1:
         return node
     if len(parts) == 2 and parts[0] in CORE_BLOCKS:
+        if (SUBCIRCUITS[parts[0]], parts[1]) in JUNCTIONS:
+            return None
         return f"{match.group(1)}.{parts[0]}_{parts[1]}"
+    if len(parts) == 3 and parts[0] in CORE_BLOCKS and parts[1] == "xcore":
+        # a net of the common core that each cmfb cell holds
+        if ("cmfb_core", parts[2]) in JUNCTIONS:
+            return None
+        return f"{match.group(1)}.{'_'.join(parts)}"
     if len(parts) == 3 and parts[0] in CORE_BLOCKS and parts[2] in ("t", "s1"):
         # the thermal node and the substrate node of a kit hbt; without a guess on the thermal
         # node the hot corners meet a nan in its self-heating, and without one on the substrate
@@ -175,10 +213,10 @@ class Fixture:
 
 FIXTURES = (
     Fixture("xbufin", "xdut.xa1.xcore.", ("xuvlo", "xbias", "xfdb1", "xmirror", "xczp", "xczn", "xcmx", "xcmz"),
-            ("nbias", "pbias", "abn", "abp", "enable", "enable_b", "g1pp", "g1np", "g1pn", "g1nn"),
+            ("nbias", "pbias", "abn", "abp", "enable", "enable_b", "g1pp", "g1np", "g1pn", "g1nn", "ocm_level"),
             {"xdut.z1p": "zp", "xdut.z1n": "zn", "xdut.xa1.cmx": "cmxi", "xdut.xa1.cmz": "cmzi"}),
     Fixture("xbufout", "xdut.xa2.xcore.", ("xuvlo", "xbias", "xfdb2", "xcmo"),
-            ("nbias", "pbias", "abn", "abp", "enable", "enable_b", "g2pp", "g2np", "g2pn", "g2nn"),
+            ("nbias", "pbias", "abn", "abp", "enable", "enable_b", "g2pp", "g2np", "g2pn", "g2nn", "ocm_level"),
             {"xdut.xa2.cmo": "cmoi"}),
 )
 
