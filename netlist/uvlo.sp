@@ -10,8 +10,8 @@ xhysteresis tap en sense vss sg13_hv_nmos w=1u l=0.5u $ switch, gate at vdd once
 * bandgap comparator
 * The collector currents are equal where sense sits near 1.05 V, at every corner and
 * temperature, so the trip point is set by that voltage and the divider ratio alone.
-xq1 collector1 sense emitter vss npn13G2 Nx=1 $ unit emitter
-xq2 collector2 sense degenerated vss npn13G2 Nx=8 $ eight emitters, 54 mv of delta vbe at equal currents
+xq1 collector1 sense emitter vss npn13G2 Nx=1 selft=0 $ unit emitter, no self-heating at 1 ua, whose thermal node gave newton a nan
+xq2 collector2 sense degenerated vss npn13G2 Nx=8 selft=0 $ eight emitters, 54 mv of delta vbe at equal currents
 xdelta degenerated emitter vss rppd w=0.5u l=100u $ 52 kohm, about 1 ua each at the trip
 xptat emitter vss vss rppd w=0.5u l=350u $ ptat share that cancels the vbe slope
 xcascode1 drain1 cascode_gate collector1 vss sg13_hv_nmos w=1u l=1u $ keeps vce near 1 v, under bvceo at 3.6 v
