@@ -4,7 +4,7 @@ VENV := build/venv
 PYTHON ?= $(VENV)/bin/python
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: sim test layout rules plots model supply crossings sweeps clean
+.PHONY: sim test layout rules plots model supply crossings states sweeps clean
 
 # the filter at tt, figures printed and the response plotted
 sim: layout | $(VENV)/bin/python
@@ -62,6 +62,20 @@ crossings: layout | $(VENV)/bin/python
 		done; \
 	done; \
 	grep -h "^row" build/crossings/*.log; exit $$status
+
+# the short testbenches from forced states at each corner, outside continuous integration, logs
+# and ngspice's own logs in build/states; every run is made, and the target fails if a command does
+STATES := zsweep deadstart windup
+states: layout
+	@mkdir -p build/states
+	@set -o pipefail; status=0; for bench in $(STATES); do \
+		for corner in $(CORNERS); do \
+			$(SIGNOFF) sim benches/states.toml $$bench --corner $$corner \
+				2>&1 | tee build/states/$$bench.$$corner.log || status=1; \
+			cp build/signoff/states.sim.$$bench/spec/$$bench/$$corner/run.log \
+				build/states/$$bench.$$corner.run.log || status=1; \
+		done; \
+	done; exit $$status
 
 # fdcfoa_core drawn from the netlists, with its lvs schematic and the corestb guesses
 layout: | $(VENV)/bin/python
