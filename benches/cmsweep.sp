@@ -38,10 +38,6 @@ evcmload vcmload 0 vcm 0 1
 xloadin inop inon vcmload 0 bufin_load
 xloadout outop outon vcmload 0 bufout_load
 
-* Where a buffer jumps between states Newton needs hundreds of iterations, and 10 mV steps
-* left it to gmin stepping, which lands in an arbitrary state.
-.option itl2=2000
-
 .control
 set num_threads=1
 
@@ -90,6 +86,17 @@ end
 if $alive = 0
   echo "reference: vcm, a common mode or a supply current is off its working point"
 end
+
+* Where a buffer jumps between states Newton needs hundreds of iterations, and 10 mV steps
+* left it to gmin stepping, which lands in an arbitrary state.
+option itl2=2000
+
+* A point taken from the fallback has vcm far from vdd/2, and the sweep stops right there
+* instead of paying gmin and source stepping again at every later point.
+let vcm_low = 0.9*half_v
+let vcm_high = 1.1*half_v
+stop when v(vcm) < $&vcm_low
+stop when v(vcm) > $&vcm_high
 
 * one buffer at a time, the other held at vcm, in 1 mV steps. A sweep that fails leaves the
 * next one without a starting point, so the output buffer goes first.

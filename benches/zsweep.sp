@@ -20,9 +20,6 @@ bzset zset 0 v = pwl(v(path), 0, 0, 0.15, -0.15, 0.45, 0.15, 0.75, -0.15)
 gzp 0 xdut.z2p zset 0 1m
 gzn 0 xdut.z2n zset 0 1m
 
-* Newton needs hundreds of iterations where a loop runs out of range
-.option itl2=2000
-
 .control
 set num_threads=1
 
@@ -65,6 +62,16 @@ end
 if $alive = 0
   echo "reference: vcm, a common mode or the supply current is off its working point"
 end
+
+* Newton needs hundreds of iterations where a loop runs out of range
+option itl2=2000
+
+* A point taken from the fallback has vcm far from vdd/2, and the sweep stops right there
+* instead of paying gmin and source stepping again at every later point.
+let vcm_low = 0.9*half_v
+let vcm_high = 1.1*half_v
+stop when v(vcm) < $&vcm_low
+stop when v(vcm) > $&vcm_high
 
 * the path in 0.5 uA steps; at 1 uA Newton failed where z leaves its loop's range at tt
 dc vpath 0 0.75 0.5m
