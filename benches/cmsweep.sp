@@ -41,9 +41,10 @@ xloadout outop outon vcmload 0 bufout_load
 .control
 set num_threads=1
 
-* A fallback operating point integrates 10 ns from the unpowered state, so it always shows
-* vcm far from vdd/2 and the currents near zero, and the guards below refuse it.
-optran 1 1 1 1n 10n 0
+* A fallback operating point is the first 10 ns of a supply ramp from zero, so it shows vcm
+* far from vdd/2 and the guards below refuse it. Without the ramp ngspice integrates from
+* the state that Newton left, which can look alive.
+optran 1 1 1 1n 10n 10n
 
 save vdd vcm pathin pathout cmin cmout inop inon outop outon vddin#branch vddout#branch
 + tail_in1 tail_in2 tail_out1 tail_out2

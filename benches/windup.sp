@@ -29,8 +29,9 @@ einto into 0 xdut.xa2.xcore.xcmo_integrator 0 1
 .control
 set num_threads=1
 
-* a fallback operating point is 10 ns of the unpowered start, which the guards refuse
-optran 1 1 1 1n 10n 0
+* A fallback operating point is the first 10 ns of a supply ramp from zero, which the guards
+* refuse. Without the ramp ngspice integrates from the state that Newton left.
+optran 1 1 1 1n 10n 10n
 
 set alive = 1
 set returned = 1

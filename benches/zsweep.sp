@@ -23,9 +23,10 @@ gzn 0 xdut.z2n zset 0 1m
 .control
 set num_threads=1
 
-* A fallback operating point integrates 10 ns from the unpowered state, so it always shows
-* vcm far from vdd/2 and the current near zero, and the guards below refuse it.
-optran 1 1 1 1n 10n 0
+* A fallback operating point is the first 10 ns of a supply ramp from zero, so it shows vcm
+* far from vdd/2 and the guards below refuse it. Without the ramp ngspice integrates from
+* the state that Newton left, which can look alive.
+optran 1 1 1 1n 10n 10n
 
 save vdd vcm path zset vidd#branch xdut.x1p xdut.x1n xdut.o1p xdut.o1n
 + xdut.x2p xdut.x2n xdut.z2p xdut.z2n xdut.o2p xdut.o2n
