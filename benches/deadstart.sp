@@ -70,7 +70,7 @@ let final = length(time) - 1
 let t_end = time[final]
 let vdd_start_v = v(vdd)[0]
 let idd_start_ua = i(vddin)[0]*1e6
-echo "t = 0: vdd $&vdd_start_v V, fdb_in supply $&idd_start_ua uA"
+echo "start: vdd $&vdd_start_v V and fdb_in supply $&idd_start_ua uA at t = 0"
 set complete = 0
 if t_end gt 4.999u
   if abs(idd_start_ua) lt 1
