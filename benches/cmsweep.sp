@@ -138,12 +138,13 @@ foreach case 1 2
     echo "fdb_$buffer: the sweep stopped at $&path_last V of $pathend, or a point was not a dc solution"
   end
 
-  * lead-in and last leg falling, middle leg rising
+  * lead-in and last leg falling, middle leg rising; a point with vcm off mid-rail is left out
+  let solved = abs(v(vcm) - $half) lt 5m
   let rising = path gt $half and path lt 3*$half
   let falling = 1 - rising
-  let rise_mv = vecmax(dist*rising)
-  let fall_mv = vecmax(dist*falling)
-  let tail_low = vecmin(tail)
+  let rise_mv = vecmax(dist*rising*solved)
+  let fall_mv = vecmax(dist*falling*solved)
+  let tail_low = vecmin(tail*solved + $half*(1 - solved))
   echo "fdb_$buffer: output common mode up to $&rise_mv mV from vcm rising and $&fall_mv mV falling, lowest tail $&tail_low V"
   let hold_mv = vecmax(dist)
   if $complete = 1

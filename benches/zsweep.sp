@@ -94,16 +94,18 @@ if $complete = 0
   echo "the sweep stopped at $&path_last of 0.75, or a point was not a dc solution"
 end
 
-* the middle leg rises, the others fall
+* the middle leg rises, the others fall; a point with vcm off mid-rail is left out
 let dist = abs((v(xdut.o2p)+v(xdut.o2n))/2 - v(vcm))*1e3
+let solved = abs(v(vcm) - $half) lt 5m
 let rising = v(path) gt 0.15 and v(path) lt 0.45
 let falling = 1 - rising
-let rise_mv = vecmax(dist*rising)
-let fall_mv = vecmax(dist*falling)
-let z_low = vecmin((v(xdut.z2p)+v(xdut.z2n))/2)
-let z_high = vecmax((v(xdut.z2p)+v(xdut.z2n))/2)
-let x2_far = vecmax(abs((v(xdut.x2p)+v(xdut.x2n))/2 - v(vcm)))*1e3
-let o1_far = vecmax(abs((v(xdut.o1p)+v(xdut.o1n))/2 - v(vcm)))*1e3
+let rise_mv = vecmax(dist*rising*solved)
+let fall_mv = vecmax(dist*falling*solved)
+let z = (v(xdut.z2p)+v(xdut.z2n))/2
+let z_low = vecmin(z*solved + $half*(1 - solved))
+let z_high = vecmax(z*solved)
+let x2_far = vecmax(abs((v(xdut.x2p)+v(xdut.x2n))/2 - v(vcm))*solved)*1e3
+let o1_far = vecmax(abs((v(xdut.o1p)+v(xdut.o1n))/2 - v(vcm))*solved)*1e3
 echo "o2 common mode up to $&rise_mv mV from vcm rising and $&fall_mv mV falling"
 echo "x2 common mode up to $&x2_far mV from vcm, o1 up to $&o1_far mV, z2 from $&z_low V to $&z_high V"
 
