@@ -121,6 +121,7 @@ testbenches to the specification's limits at every corner. Its last line is the 
 | `make rules` | the project's own check of latch-up tie distance (LU.b) and wide-metal spacing on the drawn core |
 | `make plots` | the layout picture `doc/plots/layout_core.png` |
 | `make supply` | fixed-supply transients of the filter from 1.5 to 3.6 V at each corner, as built and with the supply threshold taken out; logs in `build/supply` |
+| `make states` | short testbenches from forced states at each corner: a common-mode current into Z of op-amp 2, a dead start of fdb_in alone and the release of a wound-up cmfb integrator; logs in `build/states` |
 | `make crossings` | the shortest testbenches at four crossings of process, supply, temperature and passives outside the four corners; logs in `build/crossings` |
 | `make test` | the test command of continuous integration: the layout and its own rule check, `signoff run` on every configuration in `signoff/`, then pytest, then the pending list and each verdict |
 
@@ -139,7 +140,7 @@ logs, is 6.3 mV.
 |---|---|
 | netlist/ | one block a file: fdb_in, fdb_out, xzmirror, cmfb (with cmfb_z, the Z loop's cell), bias, uvlo (leaf blocks), fdcfoa_core, fdcfoa, kawlpf |
 | layout/ | `fdcfoa_core.py` (the drawn core, from the netlists), `rules.py` (own layout checks), `plot_layout.py` |
-| benches/ | ngspice testbenches; `sweeps.toml`, `supply.toml` and `band.toml` for the runs outside CI |
+| benches/ | ngspice testbenches; `sweeps.toml`, `supply.toml`, `band.toml` and `states.toml` for the runs outside CI |
 | signoff/ | `kawlpf.limits.toml` and `fdcfoa_core.limits.toml` (the specification's corners and rows, unchanged), `kawlpf.toml`, `fdcfoa_core.toml`, `pending` |
 | scripts/ | `response.py` (figures and plot of an AC run), `noise_blocks.py` (noise by block), `make_nodeset.py` (operating-point guesses) |
 | tests/ | pytest cases, own inputs in `cases/`, planted faults in `faults/` |
