@@ -1,15 +1,17 @@
 kawlpf differential response
-.include netlist/fdcfoa.sp
+.include benches/metered.inc
 .include netlist/kawlpf.sp
 .include benches/board.inc
 .include benches/nodeset.inc
 .include build/benches/junction_nodeset.inc
+.include benches/thermal.inc
 .include benches/nodeset_joined.inc
 .param acsig=0.5
 vdd vdd 0 dc {vdd}
 .option method=gear reltol=1e-4
 .include benches/solver.inc
 
+.include benches/state.inc
 .control
 set num_threads=1
 save outp outn
@@ -21,9 +23,11 @@ let gnorm = gdb - g100k
 meas ac f3 when gnorm=-3 fall=1
 let f3db_mhz = f3/1e6
 let peaking_db = gmax - g100k
-echo "gain_db = $&g100k"
-echo "f3db_mhz = $&f3db_mhz"
-echo "peaking_db = $&peaking_db"
+if $alive = 1
+  echo "gain_db = $&g100k"
+  echo "f3db_mhz = $&f3db_mhz"
+  echo "peaking_db = $&peaking_db"
+end
 
 * response for plotting
 let vout = v(outp)-v(outn)

@@ -1,9 +1,10 @@
 kawlpf input-referred noise
-.include netlist/fdcfoa.sp
+.include benches/metered.inc
 .include netlist/kawlpf.sp
 .include benches/board.inc
 .include benches/nodeset.inc
 .include build/benches/junction_nodeset.inc
+.include benches/thermal.inc
 .include benches/nodeset_joined.inc
 .param acsig=1
 vdd vdd 0 dc {vdd}
@@ -12,6 +13,7 @@ vdd vdd 0 dc {vdd}
 * with klu, which the other testbenches use
 .option method=gear reltol=1e-4 rshunt=1e9
 
+.include benches/state.inc
 .control
 set num_threads=1
 * vsig1 moves each side by one volt, so the differential input is twice vsig1
@@ -19,7 +21,9 @@ set num_threads=1
 noise v(outp,outn) vsig1 lin 1 1meg 1meg 1
 setplot noise1
 let vn_nv = 2*inoise_spectrum*1e9
-echo "vn_nv = $&vn_nv"
+if $alive = 1
+  echo "vn_nv = $&vn_nv"
+end
 set filetype=ascii
 write noise_devices.raw all
 .endc

@@ -1,15 +1,17 @@
 kawlpf supply rejection at 100 khz
-.include netlist/fdcfoa.sp
+.include benches/metered.inc
 .include netlist/kawlpf.sp
 .include benches/board.inc
 .include benches/nodeset.inc
 .include build/benches/junction_nodeset.inc
+.include benches/thermal.inc
 .include benches/nodeset_joined.inc
 .param acsupply=1
 vdd vdd 0 dc {vdd} ac {acsupply}
 .option method=gear reltol=1e-4
 .include benches/solver.inc
 
+.include benches/state.inc
 .control
 set num_threads=1
 save outp outn
@@ -26,9 +28,11 @@ let psrr_db = {$supplyplot}.psrr
 echo "sample_gain_db = $&sample_gain_db"
 
 * a sample that is not working as a filter gives no figure
-if sample_gain_db ge 7.9
-  if sample_gain_db le 8.5
-    echo "psrr_db = $&psrr_db"
+if $alive = 1
+  if sample_gain_db ge 7.9
+    if sample_gain_db le 8.5
+      echo "psrr_db = $&psrr_db"
+    end
   end
 end
 .endc

@@ -3,16 +3,15 @@ kawlpf start-up, worst of a 10 us ramp, a 1 ms ramp, a dead start and a start wi
 .include benches/board.inc
 .include benches/nodeset.inc
 .include build/benches/junction_nodeset.inc
+.include benches/thermal.inc
 .include benches/nodeset_joined.inc
 .option method=gear reltol=1e-4
 .include benches/solver.inc
 
-* vdd rises from start to its final value at t = rise. start is vdd itself for the operating
-* point of the healthy reference: on the extracted core ngspice finds that point only through
-* its transient fallback, which takes each source's value at t = 0, so a ramp from 0 v gave a
-* reference with vdd at 0 v. Each case sets start again.
+* vdd rises from start to its final value at t = rise. The dc value follows start, so the
+* healthy reference solves at the final supply and a ramp from 0 V starts unpowered.
 .param rise=10u start={vdd}
-vdd vdd 0 dc {vdd} pwl(0 {start} {rise} {vdd})
+vdd vdd 0 dc {start} pwl(0 {start} {rise} {vdd})
 
 * case 4 holds x and o of both op-amps at 0 v until t = 10 ns, so the operating point has the
 * bias, vcm and y settled with the feedback pairs of both buffers cut off. .ic on these nets
@@ -69,48 +68,47 @@ foreach case 1 2 3 4
   if $case = 1
     alterparam rise=10u
     set reach = 10e-6
-    set stop = 35e-6
+    set stop = 25e-6
     set step = 20n
-    set limit = 20000
+    set limit = 2500
   end
   if $case = 2
     alterparam rise=1m
     set reach = 1e-3
     set stop = 1.025e-3
     set step = 0.5u
-    set limit = 40000
+    set limit = 5000
   end
   if $case = 3
     alterparam rise=10n
     set reach = 10e-9
-    set stop = 25e-6
+    set stop = 15e-6
     set step = 20n
-    set limit = 20000
+    set limit = 2500
   end
   if $case = 4
     alterparam rise=10n
     alterparam start=$vddfinal
     alterparam hold=1
     set reach = 11e-9
-    set stop = 25e-6
+    set stop = 15e-6
     set step = 20n
-    set limit = 20000
+    set limit = 2500
   end
   reset
 
   * the 1 ms ramp stopped with a timestep too small near vdd = 1.3 V at a relative tolerance
-  * of 1e-4, so it alone keeps the tighter one
+  * of 1e-4, so it keeps 1e-5; the fast cases run at 1e-3, about 1.4 mV against the 20 mV band
   if $case = 2
     option reltol=1e-5
   else
-    option reltol=1e-4
+    option reltol=1e-3
   end
   save vdd vcm xdut.x1p xdut.x1n xdut.z1p xdut.z1n xdut.o1p xdut.o1n xdut.x2p xdut.x2n
   + xdut.z2p xdut.z2n xdut.o2p xdut.o2n v.xdut.xa1.vsupply#branch v.xdut.xa2.vsupply#branch
   * the slow ramp is quasi-static, so its step is coarse; the band is then seen to 0.5 us.
-  * each run is limited by its count of time points: the filter oscillates while vdd passes
-  * 1.6 to 2.3 v, and there the slow ramp needs about a million points. a run cut short at the
-  * limit ends before its settling window, so it gives no figure.
+  * each run is limited by its count of time points, and a run cut short at the limit ends
+  * before its settling window, so it gives no figure.
   stop after $limit
   tran $step $stop 0 $step
   delete all

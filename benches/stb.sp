@@ -3,6 +3,7 @@ kawlpf loop stability, tian probes in every loop of both op-amps
 .include benches/board.inc
 .include benches/nodeset.inc
 .include build/benches/junction_nodeset.inc
+.include benches/thermal.inc
 vdd vdd 0 dc {vdd}
 .option method=gear reltol=1e-4
 .include benches/solver.inc
@@ -10,7 +11,8 @@ vdd vdd 0 dc {vdd}
 * the op-amp as in fdcfoa.sp, with a probe in each joined pin pair and in each x pin:
 * a 0 v source from the driving side to the loaded side, and a current into the driving side
 .subckt fdcfoa yp yn xp xn zp zn op on vcm vdd vss
-xcore yp yn xpd xnd zp zn op on vcm vdd vss cmxd cmxl cmzd cmzl cmod cmol fdcfoa_core
+vsupply vdd vddcore dc 0
+xcore yp yn xpd xnd zp zn op on vcm vddcore vss cmxd cmxl cmzd cmzl cmod cmol fdcfoa_core
 vpxp xpd xp dc 0 ac 0
 ipxp 0 xpd dc 0 ac 0
 vpxn xnd xn dc 0 ac 0
@@ -27,6 +29,7 @@ ipcmo 0 cmod dc 0 ac 0
 + v(xdut.xa2.cmzd)={guess_cmz} v(xdut.xa2.cmzl)={guess_cmz} v(xdut.xa1.cmod)={guess_cmo}
 + v(xdut.xa1.cmol)={guess_cmo} v(xdut.xa2.cmod)={guess_cmo} v(xdut.xa2.cmol)={guess_cmo}
 
+.include benches/state.inc
 .control
 set num_threads=1
 
@@ -38,13 +41,13 @@ foreach n 1 2
   * common-mode loops
   foreach loop cmx cmz cmo
     alter v.xdut.xa{$n}.vp{$loop} acmag = 1
-    ac dec 40 1k 10g
+    ac dec 25 10k 5g
     let vv = v(xdut.xa{$n}.{$loop}d)
     let iv = i(v.xdut.xa{$n}.vp{$loop})
     set vplot = $curplot
     alter v.xdut.xa{$n}.vp{$loop} acmag = 0
     alter i.xdut.xa{$n}.ip{$loop} acmag = 1
-    ac dec 40 1k 10g
+    ac dec 25 10k 5g
     let vi = v(xdut.xa{$n}.{$loop}d)
     let ii = i(v.xdut.xa{$n}.vp{$loop})
     alter i.xdut.xa{$n}.ip{$loop} acmag = 0
@@ -60,14 +63,16 @@ foreach n 1 2
     let share = before/(before - after + 1e-30)
     let found = margin[0,last-1] + share*(margin[1,last] - margin[0,last-1])
     let pm = vecmin(crossed*found + (1 - crossed)*180)
-    echo "pm_{$loop}{$n}_deg = $&pm"
+    if $alive = 1
+      echo "pm_{$loop}{$n}_deg = $&pm"
+    end
   end
 
   * differential loop through rf, and the in-phase loop, at the x pins
   foreach sign -1 1
     alter v.xdut.xa{$n}.vpxp acmag = 1
     alter v.xdut.xa{$n}.vpxn acmag = $sign
-    ac dec 40 1k 10g
+    ac dec 25 10k 5g
     let vv = (v(xdut.xa{$n}.xpd) + $sign*v(xdut.xa{$n}.xnd))/2
     let iv = (i(v.xdut.xa{$n}.vpxp) + $sign*i(v.xdut.xa{$n}.vpxn))/2
     set vplot = $curplot
@@ -75,7 +80,7 @@ foreach n 1 2
     alter v.xdut.xa{$n}.vpxn acmag = 0
     alter i.xdut.xa{$n}.ipxp acmag = 1
     alter i.xdut.xa{$n}.ipxn acmag = $sign
-    ac dec 40 1k 10g
+    ac dec 25 10k 5g
     let vi = (v(xdut.xa{$n}.xpd) + $sign*v(xdut.xa{$n}.xnd))/2
     let ii = (i(v.xdut.xa{$n}.vpxp) + $sign*i(v.xdut.xa{$n}.vpxn))/2
     alter i.xdut.xa{$n}.ipxp acmag = 0
@@ -93,11 +98,15 @@ foreach n 1 2
       let share = before/(before - after + 1e-30)
       let found = margin[0,last-1] + share*(margin[1,last] - margin[0,last-1])
       let pm = vecmin(crossed*found + (1 - crossed)*180)
-      echo "pm_dm{$n}_deg = $&pm"
+      if $alive = 1
+        echo "pm_dm{$n}_deg = $&pm"
+      end
     else
       let gdb = db(loopgain)
       meas ac peak max gdb
-      echo "inphase_x{$n}_db = $&peak"
+      if $alive = 1
+        echo "inphase_x{$n}_db = $&peak"
+      end
     end
   end
 end

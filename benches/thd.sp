@@ -1,15 +1,17 @@
 kawlpf distortion at 1 vpp differential output, 1 mhz
-.include netlist/fdcfoa.sp
+.include benches/metered.inc
 .include netlist/kawlpf.sp
 .include benches/board.inc
 .include benches/nodeset.inc
 .include build/benches/junction_nodeset.inc
+.include benches/thermal.inc
 .include benches/nodeset_joined.inc
 .param acsig=0.5
 vdd vdd 0 dc {vdd}
 .option method=gear reltol=1e-4
 .include benches/solver.inc
 
+.include benches/state.inc
 .control
 set num_threads=1
 save outp outn
@@ -30,7 +32,9 @@ fourier 1meg vout
 let amplitude = fourier11[1][1]
 let thd_dbc = 20*log10(thd11/100)
 echo "out_amplitude_v = $&amplitude"
-echo "thd_dbc = $&thd_dbc"
+if $alive = 1
+  echo "thd_dbc = $&thd_dbc"
+end
 
 * lowest source voltage of op-amp 2's output buffer pairs over the last cycle; a failed
 * measure leaves its vector at -1 and the figure unprinted

@@ -1,9 +1,10 @@
 kawlpf two-tone transient, 1 mhz passband and 10 mhz stopband
-.include netlist/fdcfoa.sp
+.include benches/metered.inc
 .include netlist/kawlpf.sp
 .include benches/board.inc
 .include benches/nodeset.inc
 .include build/benches/junction_nodeset.inc
+.include benches/thermal.inc
 .include benches/nodeset_joined.inc
 * 0.2 vpp differential each tone
 .param tone1=0.05 tone2=0.05
@@ -11,6 +12,7 @@ vdd vdd 0 dc {vdd}
 .option method=gear reltol=1e-4
 .include benches/solver.inc
 
+.include benches/state.inc
 .control
 set num_threads=1
 * harmonic 10 of the 1 mhz fundamental is the 10 mhz tone
@@ -23,7 +25,9 @@ let out1 = fourier11[1][1]
 let out10 = fourier11[1][10]
 let gain_db = 20*log10(out1/0.1)
 let reject_db = 20*log10(out1/out10)
-echo "gain_db = $&gain_db"
-echo "reject_db = $&reject_db"
+if $alive = 1
+  echo "gain_db = $&gain_db"
+  echo "reject_db = $&reject_db"
+end
 .endc
 .end

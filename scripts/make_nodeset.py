@@ -126,7 +126,8 @@ def wanted(name):
     inner node block_device.node, and the nodes inside the kit's resistors do not exist there.
     """
     match = re.fullmatch(r"v\((.*)\)", name)
-    if not match or match.group(1).endswith(".dt"):
+    # thermal nodes: the benches hold the hbts' at ambient (benches/thermal.inc)
+    if not match or match.group(1).endswith((".dt", ".t")):
         return None
     node = match.group(1)
     if node in FILTER_NETS:

@@ -1,0 +1,33 @@
+* the filter's state at its operating point; a deck prints its figures only where alive is 1
+.control
+set num_threads=1
+op
+let vdd_v = v(vdd)
+let vcm_v = v(vcm)
+let x1_mv = ((v(xdut.x1p)+v(xdut.x1n))/2 - v(vcm))*1e3
+let z1_mv = ((v(xdut.z1p)+v(xdut.z1n))/2 - v(vcm))*1e3
+let o1_mv = ((v(xdut.o1p)+v(xdut.o1n))/2 - v(vcm))*1e3
+let x2_mv = ((v(xdut.x2p)+v(xdut.x2n))/2 - v(vcm))*1e3
+let z2_mv = ((v(xdut.z2p)+v(xdut.z2n))/2 - v(vcm))*1e3
+let o2_mv = ((v(xdut.o2p)+v(xdut.o2n))/2 - v(vcm))*1e3
+let idd1_ma = i(v.xdut.xa1.vsupply)*1e3
+let idd2_ma = i(v.xdut.xa2.vsupply)*1e3
+echo "state: vdd $&vdd_v V, vcm $&vcm_v V"
+echo "state: common modes from vcm in mV, x1 $&x1_mv z1 $&z1_mv o1 $&o1_mv x2 $&x2_mv z2 $&z2_mv o2 $&o2_mv"
+echo "state: op-amp supply currents $&idd1_ma mA and $&idd2_ma mA"
+
+* each test sets the flag only when it evaluates true, so a missing value counts as dead
+set alive = 0
+if abs(vcm_v - vdd_v/2) lt 10m
+  if abs(x1_mv) lt 20 and abs(z1_mv) lt 20 and abs(o1_mv) lt 20
+    if abs(x2_mv) lt 20 and abs(z2_mv) lt 20 and abs(o2_mv) lt 20
+      if idd1_ma gt 0.8 and idd1_ma lt 1.8 and idd2_ma gt 0.8 and idd2_ma lt 1.8
+        set alive = 1
+      end
+    end
+  end
+end
+if $alive = 0
+  echo "state: not the working point, so no figure"
+end
+.endc
