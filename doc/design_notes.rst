@@ -175,8 +175,10 @@ metal4 spines join the rows at a pitch of 1.6 um. The matching follows the plan'
 cmfb's followers sit side by side, each in its own well, since each has one finger. A MIM above
 the kit's largest (5625 um2) is drawn as equal units in parallel. Resistors longer than 50 um
 are folded while the centre line that LVS reads stays within 0.8 % of the simulated length,
-and cut in series beyond that; each junction is labelled. MOS fingers are at most 20 um wide,
-because Magic gives one extracted device a finger. ``layout/rules.py`` checks, on the GDS, that
+and cut in series beyond that; each junction is labelled. Every MOS is drawn with the
+schematic's ng, each finger at the schematic's width, since Magic gives one extracted device a
+finger and the model scales with the finger's width; the script stops on a finger over 20 um.
+``layout/rules.py`` checks, on the GDS, that
 every N+ area outside NWell lies within 20 um of a substrate tie (LU.b) and the wide-metal
 spacing rules. The core passes DRC and LVS (CI run).
 
@@ -783,3 +785,25 @@ The rppd_noise row stopped continuous integration
    reason did not say so, which signoff counts as an error (fresh-clone CI run of 2026-12-24).
    Fix: the row runs at tt and slow_hot and its reason says that the circuit has no supply.
    It passes at both (1.0001, ``signoff sim signoff/kawlpf.toml rppd_noise``).
+
+No operating point at fast_cold on the drawn core
+   Cause: the layout drew fewer and wider fingers than the schematic's ng wherever the fingers
+   stayed under 20 um, and the kit's model scales with the finger's width. fdb_in's tail sinks
+   (224 um, ng = 28, 8 um fingers) were drawn as 12 fingers of 18.665 um, while their
+   reference tail_ref stayed one 8 um finger. At ff, -40 C and 2.7 V each tail then carried
+   123.9 uA against 138.1 uA on the schematic, so the X loop had to take 14 uA out of each
+   gate node's source: its steering fell from 5.36 to 3.41 uA, the integrator from 1.92 to
+   1.33 V and its share node from 1.03 to 0.60 V, at the end of the share's range. The output
+   devices' balance at X moved from +1.2 to -5.3 uA and the Z mirror's sinks from 17.8 to
+   11.4 uA. Above 3.45 V the share ran out, the Z loop followed, and Newton found no
+   operating point at 3.6 V (gain -65 dB). The schematic with each device's ng set to the
+   drawn finger count gave the same state as the extracted core (integrator 1.33 V against
+   1.35 V); the tails alone gave 1.30 V, and the other redrawn mirrors (fdb_in's sources, the Z
+   sinks, fdb_out's sinks and loads) moved the integrators by 0.03 to 0.13 V (design runs of
+   the operating point on copies of the schematic). Fix: every finger is drawn at the
+   schematic's width (layout/fdcfoa_core.py), 785 fingers and pieces on 261.5 by 1324.6 um
+   instead of 573 on 236.2 by 1392.9 um. Every extracted finger then matches the schematic,
+   and all four corners solve by Newton: gain 8.197, 8.188, 8.193 and 8.203 dB at tt,
+   slow_hot, slow_cold and fast_cold, f3db 4.269 MHz and peaking 0.251 dB at tt
+   (``signoff sim signoff/kawlpf.toml ac``). iq is 2.531 mA at tt, and pm_dm2 at slow_hot
+   45.10 degrees against 44.75 before (``signoff sim`` of iq and stb).

@@ -152,7 +152,7 @@ PCELLS = {"nmos": "nmosHV", "pmos": "pmosHV", "res": "rppd", "cap": "cmim", "hbt
 
 STRIPE = 50.0      # longest rppd stripe; longer resistors are folded, or cut in series
 SHARE = 100.0      # length of an rppd unit in an interleaved group
-WIDEST = 20.0      # widest mos finger drawn, since every finger is one extracted device
+WIDEST = 20.0      # widest mos finger, since every finger is one extracted device
 MIM_AREA = 5625.0  # largest cap_cmim (MIM.g); larger ones are drawn as equal units in parallel
 GRID = 0.005
 STRIPE_SPACE = 0.18
@@ -282,11 +282,17 @@ def partner(device, devices):
 # units: the pieces that are drawn, one pcell each
 
 def fingers(device, count):
-    """Fingers drawn: one for each unit that matching needs, more only to keep each under WIDEST, never more than ng."""
+    """Fingers drawn: the schematic's ng, shared out over as many units as matching needs.
+
+    Draw every finger at the schematic's width, never fewer and wider ones. The model scales with
+    the finger's width, so a mirror keeps its ratio only at its reference's width: at ff and -40 C
+    the 18.7 um fingers once drawn for fdb_in's tail sinks carried 10 % less than 28 times their
+    8 um reference.
+    """
     ng = device.params.get("ng", 1)
-    units = min(count, ng)
-    wanted = units * -(-math.ceil(device.params["w"] / WIDEST - 1e-9) // units)
-    return units, max(units, min(ng, wanted))
+    if device.params["w"] / ng > WIDEST + 1e-9:
+        sys.exit(f"{device.path}: fingers over {WIDEST} um, raise ng")
+    return min(count, ng), ng
 
 
 def folding(length, width, count):
