@@ -68,21 +68,21 @@ foreach case 1 2 3 4
   if $case = 1
     alterparam rise=10u
     set reach = 10e-6
-    set stop = 25e-6
+    set stop = 16e-6
     set step = 20n
     set limit = 2500
   end
   if $case = 2
     alterparam rise=1m
     set reach = 1e-3
-    set stop = 1.025e-3
+    set stop = 1.006e-3
     set step = 0.5u
     set limit = 5000
   end
   if $case = 3
     alterparam rise=10n
     set reach = 10e-9
-    set stop = 15e-6
+    set stop = 8e-6
     set step = 20n
     set limit = 2500
   end
@@ -91,7 +91,7 @@ foreach case 1 2 3 4
     alterparam start=$vddfinal
     alterparam hold=1
     set reach = 11e-9
-    set stop = 15e-6
+    set stop = 8e-6
     set step = 20n
     set limit = 2500
   end
@@ -119,7 +119,7 @@ foreach case 1 2 3 4
   if t_end lt $stop*0.999
     set complete = 0
     set settled = 0
-    echo "case $case: stopped at the point limit of $limit, at t = $&t_end s, vdd = $&v_end V"
+    echo "case $case: ended at t = $&t_end s, vdd = $&v_end V, before its stop time (the limit of $limit points, or a failed step)"
   end
 
   * case 4 counts only if x and o were held low with the bias running

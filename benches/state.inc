@@ -16,11 +16,13 @@ echo "state: vdd $&vdd_v V, vcm $&vcm_v V"
 echo "state: common modes from vcm in mV, x1 $&x1_mv z1 $&z1_mv o1 $&o1_mv x2 $&x2_mv z2 $&z2_mv o2 $&o2_mv"
 echo "state: op-amp supply currents $&idd1_ma mA and $&idd2_ma mA"
 
-* each test sets the flag only when it evaluates true, so a missing value counts as dead
+* each test sets the flag only when it evaluates true, so a missing value counts as dead. live
+* mismatch samples put a common mode up to about 21 mV from vcm, the states with a buffer cut
+* off or z at a rail 50 mV to 1.6 V
 set alive = 0
 if abs(vcm_v - vdd_v/2) lt 10m
-  if abs(x1_mv) lt 20 and abs(z1_mv) lt 20 and abs(o1_mv) lt 20
-    if abs(x2_mv) lt 20 and abs(z2_mv) lt 20 and abs(o2_mv) lt 20
+  if abs(x1_mv) lt 40 and abs(z1_mv) lt 40 and abs(o1_mv) lt 40
+    if abs(x2_mv) lt 40 and abs(z2_mv) lt 40 and abs(o2_mv) lt 40
       if idd1_ma gt 0.8 and idd1_ma lt 1.8 and idd2_ma gt 0.8 and idd2_ma lt 1.8
         set alive = 1
       end

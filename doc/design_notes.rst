@@ -72,11 +72,24 @@ The two buffers
    schematic runs below), and the larger share keeps the gain of the O loop. The output
    devices run at 80 uA for the ADC load.
 
-   Each buffer has a start-up clamp. With X or O near vss the feedback pair is cut off, its
-   gate nodes take in more than they pass on, and the NMOS output devices hold the output low.
-   A small PMOS pair compares the feedback pair's tail with the input pair's, and while the
-   feedback tail is about 0.15 V low a mirror sinks more than the pair current from both pair
-   drains. In normal operation the clamp carries no current.
+   Neither buffer has a start-up clamp. With X or O near vss a feedback pair is cut off, its
+   gate nodes take in more than they pass on, and the NMOS output devices would hold the
+   output low. The published circuit has no such state to leave because its supplies are
+   symmetric about the common mode. The first cut compared one tail with the other, which did
+   nothing with both pairs off (design review, R23), so each tail now has a catch of its own.
+   In fdb_in a PMOS comparator (16/1 um against 1/1 um, 0.5 uA feed) watches each tail
+   against its sink's drain, and once the tail falls below it two NMOS (16/1 um) pass that
+   tail's current to both pair drains, which frees the gate nodes whatever the pairs do. In
+   normal operation the comparator holds the catch gates at vss and they leak picoamperes. In
+   fdb_out an NMOS (12/1 um) from each split tail to its drain turns on once the tail falls
+   about 0.3 V under a diode reference (0.5/1 um on 100 kOhm at 2.5 uA). It leaks up to
+   3.5 uA at slow_hot, into the drain that the same tail feeds.
+
+   fdb_in's tails are cascoded (224/0.5 um sink and cascode, wide-swing reference), and its
+   two bias lines, the pair cascodes' gate and the tail cascodes' gate, are driven by
+   followers behind their filters (5 uA, 2 pF). A dead start then brings both lines up in
+   well under 1 us, where the filters alone took about 2 us through 1 MOhm (design review,
+   R25).
 
 Level-shift bias
    Equation 4 takes the level-shift current from the supply, which would spread over ten times
@@ -89,6 +102,11 @@ Bias cell
    currents, with nbias and pbias exactly the gates of the unit devices), a start-up branch that
    pulls pbias down while the cell is off, and the class-AB replicas. Each op-amp has its own
    cell. The start-up branch draws 0.2 uA once the cell runs (design run of the bias cell).
+   abp sits near 0 V at the threshold's falling edge on the slow corners, too low for any
+   sink, so the PMOS replica's drain is a node of its own, held by its sink, and an NMOS
+   follower drives abp from it. The replica is a quarter wider for the 0.6 V less across it,
+   which keeps abp within about 13 mV of its former values from 2.7 to 3.6 V at the four
+   corners (design runs of the cell alone, schematic).
 
 Supply threshold
    The bias cell releases its currents only above a supply threshold with hysteresis
@@ -101,20 +119,36 @@ Supply threshold
 
 Common-mode feedback
    The published CMFB compares a resistor average against vcm. Here each cmfb senses through
-   PMOS followers (no load on the high-impedance Z nodes), averages with 195 kOhm rppd
-   resistors (by calculation 1.5 uA at 0.6 V differential, a third of the follower current) bypassed by
-   300 fF, and delivers a current. A degenerated pair sets the loop speed and an integrating
-   path removes the static error. Its output is the gate of a diode whose current the buffers
-   and the Z mirror copy with short (2 um by 0.5 um) PMOS units. The Z loop has a cell of its
-   own, cmfb_z, with a quarter of the pair's degeneration (26 kOhm against 105 kOhm), see
-   The Z loop loses its margin to wiring.
+   PMOS followers (no load on the high-impedance Z nodes), each two half units in series at
+   2.5 uA, so the sensing pair stays saturated with its input at vdd. It averages with
+   390 kOhm rppd bypassed by a small capacitor and delivers a current. A degenerated pair sets
+   the loop speed and an integrating path removes the static error. Its output is the gate of
+   a diode whose current the buffers and the Z mirror copy with short (2 um by 0.5 um) PMOS
+   units. The Z loop has a cell of its own, cmfb_z, with a quarter of the pair's degeneration
+   (26 kOhm against 105 kOhm), see The Z loop loses its margin to wiring.
+
+   The integrating path is bounded. An NMOS pair (4/1 um, 300 kOhm degeneration, two 1.5 uA
+   tails) compares the integrator with a replica level (a PMOS diode of 1.6/2 um at 1 uA),
+   and the side it dumps is mirrored two to one into the output, so the integrator can move
+   the cell's output by 0 to 6 uA and no more. A floor NMOS and a ceiling PMOS, both gated
+   from the same replica, hold the integrator near its working level on both sides (design
+   review, R26). The replica is the reference's own, not the integrating diode: with the
+   diode as reference the O loop lost 23 degrees (design runs of stb).
+
+   The X loop compares X's common mode with the O loop's averaged O (ocm_level) rather than
+   with vcm, so it never drives a common-mode current through Rf that Z would have to absorb
+   (design review, R24).
 
 X-to-Z mirror
    The published FDCFOA copies the input buffer's output current with plain mirrors. Here the
    replicas are cascoded, so Rz/Rf exceeds 300 (design run). The Z common mode has its own
    loop. An offset sink takes three quarters of a cmo unit before the sink diode sees it, so a
    quarter of the unit swings the Z sinks by their full value, four times the gain of a plain
-   mirror without more sink current.
+   mirror without more sink current. Each replica's cascode gate is fed through 100 kOhm from
+   a shared line, and a PMOS and an NMOS follower from X pull it down or up once X falls
+   under about 0.85 V or rises over vdd - 0.8 V. A replica then cannot sink or source more
+   than its output device carries, which is what pulled Z down with X at a rail (design
+   review, R23).
 
 Compensation at Z
    4 pF (cap_cmim) from each Z node to vss sets the current feedback loop crossover near
@@ -678,7 +712,7 @@ The extracted core loses margin and finds wrong states
    operating point, which steps the supply on and runs a short transient, and on the drawn
    core that transient ends inside the latch.
 
-The filter does not start on the drawn core (open)
+The filter did not start on the drawn core
    Cause: on the extracted core at 2.7 V and -40 C, op-amp 1 sits in the state with its
    feedback pair cut off (X and O at 0 V, Z at 10 mV), and op-amp 2, whose Y follows O1,
    sits there with both of its pairs off. fdb_in's clamp frees op-amp 1 once its input tail
@@ -734,7 +768,8 @@ The filter does not start on the drawn core (open)
    other cases and corners were not run with them. Each such run took 30 minutes of
    simulation although the filter was settled after 5 us, so the time of the testbench is
    a problem of its own. The planted start-up fault cannot be counted as caught while the
-   row itself fails.
+   row itself fails. The clamps, the floors and the shunts were then replaced, see A second
+   DC state removed by construction.
 
 The 10 MHz rejection at fast_cold
    Cause: with f3db at 5.26 MHz at fast_cold (the RC product's low corner), the 10 MHz tone
@@ -760,7 +795,7 @@ The 10 MHz rejection at fast_cold
    peaking is 0.22 to 0.30 dB; at slow_hot it is 0.304 dB, 0.004 dB over the 0.3 dB that the
    plan aims at, against the specification's 0.8 dB.
 
-Continuous integration takes 50 minutes on the extracted core (open)
+Continuous integration took 50 minutes on the extracted core
    Cause: the start-up bench, which runs into its 12 minute limit at every corner, once clean
    and once with the planted fault, and the mismatch samples that Newton does not solve and
    that fall back on the transient operating point. A fresh clone took 3304 s (CI run of
@@ -807,3 +842,90 @@ No operating point at fast_cold on the drawn core
    slow_hot, slow_cold and fast_cold, f3db 4.269 MHz and peaking 0.251 dB at tt
    (``signoff sim signoff/kawlpf.toml ac``). iq is 2.531 mA at tt, and pm_dm2 at slow_hot
    45.10 degrees against 44.75 before (``signoff sim`` of iq and stb).
+
+A second DC state removed by construction
+   Cause: the design review of the drawn filter (R23 to R26) traced the failed start-ups, the
+   psrr samples without a figure and most of the time of continuous integration to one state
+   with a buffer's pairs cut off and X or O at a rail, which only switched clamps tried to
+   leave. The state testbenches, run once on the netlists of 77e18f7 before any change
+   (``signoff sim`` of cmsweep, and of zsweep, deadstart and windup in benches/states.toml,
+   schematic buffers and extracted filter as each bench says), gave:
+
+   - cmsweep (R23), each buffer alone with its input common mode swept from 0 to vdd and
+     back: fdb_out's output common mode 338 mV from vcm at tt; fdb_in's X jumped to about
+     985 mV under vcm at an input common mode of 0.75 V and stayed there on the way back up
+     to 1.06 V, where the sweep stopped; no figure at the other corners, where Newton did not
+     solve the reference point from guesses made at tt;
+   - zsweep (R24), -150 to +150 uA of common-mode current into Z of op-amp 2: O2 moved
+     272.8 mV from vcm at slow_hot, no figure at the other corners;
+   - deadstart (R25), fdb_in alone: X within 20 mV of vcm after 3.69, 4.76, none and
+     3.27 us at tt, slow_hot, slow_cold and fast_cold, with its cascode line still 0.7 V low
+     at 5 us;
+   - windup (R26), the integrators of op-amp 2 held at vss for 10 ns: peak common-mode
+     excursions of 1510, 1349, 1297 and 1776 mV, back within 20 mV only at slow_hot
+     (2.12 us).
+
+   Fix: the changes listed under The two buffers, Common-mode feedback and X-to-Z mirror
+   (catch devices on every tail, followers on fdb_in's bias lines, bounded integrators with
+   a floor and a ceiling, the X loop referred to O's common mode, limits on the Z replicas).
+   On the new netlists cmsweep gives 1.35 mV for fdb_in and 1.61 mV for fdb_out at tt
+   (``signoff sim signoff/kawlpf.toml cmsweep --corner tt``), and the row cm_hold (at most
+   50 mV, the project's own) holds it. In design runs of the schematic a common-mode current
+   of -150 to +150 uA into Z moved O by under 5 mV at tt and slow_cold, and X and O held at
+   0 V for 20 ns and then released settled in 1.5 to 2.3 us at ff, tt and ss, 2.7 V,
+   -40 C. zsweep, deadstart and windup were not run again on the new netlists.
+
+   The first bounded share was too narrow: on the extracted core at tt the transient
+   fallback found a state with X 95 mV low, Z at 0.12 V and the X loop's integrator at its
+   floor. The share's range was widened to 0 to 6 uA (tails of 1.5 + 1.5 uA, the dumped
+   side mirrored two to one), and each loop's shares now sit at 1.3 to 3.2 uA over the
+   corners (design runs of the schematic). Its replica level had first been the integrating
+   diode itself, which cost the O loop 23 degrees; it is now a diode of its own.
+
+The driver's common mode moved vcm
+   Cause: the testbenches' source returned its common-mode current into the 20 kOhm vcm
+   divider. At power-up C1 pulled that current through it, vcm moved by 0.75 V, and the
+   filter ran a 25 MHz common-mode cycle (design run of a copy of the start-up testbench).
+   Fix: the driver's common mode is a buffered copy of vcm (benches/board.inc), so it
+   returns its current to its own supply, as a driving stage with its own common-mode
+   output does.
+
+Guesses at one process left Newton short
+   Cause: the operating-point guesses came from tt at 27 C, and at the slow and fast
+   corners Newton did not start from them. Fix: scripts/make_nodeset.py powers the schematic
+   up and solves it at three processes (tt at 27 C, ss and ff at -40 C, with the matching
+   passive corners) and two supplies. Each guess is linear in vdd within its process, and
+   the decks choose the process from the kit's mobility parameter of the HV NMOS. With the
+   drawn fingers mended (above), the filter's ac testbench solves by Newton at all four
+   corners.
+
+The threshold's HBTs lose selft in extraction
+   Cause: netlist/uvlo.sp gives both npn13G2 selft=0, since their thermal node gave Newton a
+   NaN at fast_cold, but the extracted core carries only nx. On it the thermal node turned to
+   NaN again and stopped the start-up transient at 9.6 us (design run of case 1 at tt, 2.7 V,
+   -40 C). Fix: benches/thermal.inc holds each HBT's thermal node at ambient with a 0 V
+   source, which is what selft=0 means, and corestb does the same. The item stays in the
+   pending list under a tool reason, since the extraction cannot carry the parameter.
+
+Mismatch samples that Newton does not solve (open)
+   Cause under study. At tt, 22 of 30 psrr samples solve by Newton from the guesses and are
+   alive by every guard (their psrr 45.9 to 78.7 dB, ``signoff sim signoff/kawlpf.toml psrr
+   --corner tt``, run stopped after the solved samples). The other eight diverge: Newton ends
+   with NaN node voltages, and ngspice's dynamic gmin stepping then needs 40 s to 4 min and
+   lands in states with a loop at its bound. Copies of their decks showed: sample 4 with
+   1 TOhm from every node to ground solves by Newton, but with op-amp 1's X and Z
+   integrators at 3.23 V, near the ceiling, and Z1 270 mV over vcm; sample 6, from gmin
+   stepping, has Z2 at 2.87 V and X2 319 mV over vcm. 1000 Newton iterations, 10 TOhm
+   shunts and the transient operating point started from the supply ramp did not give a live
+   point for these samples (design runs). Whether these samples also have a live state that
+   Newton misses, or whether the bounded shares are too narrow for the mismatch, was not
+   settled. The state guard of every testbench refuses such points, so psrr and offset print
+   no figure for them.
+
+A release at ff, 3.6 V and -40 C ends in a limit cycle (open)
+   Cause not found. With X and O of both op-amps held at 0 V for 20 ns and then released,
+   the schematic at ff, 3.6 V and -40 C ends in a sustained 25 MHz cycle, O's common mode
+   about 1.1 V over vcm, Z at 0 V and the Z loop's integrator wound (design run). Tried, each
+   alone: no catch in fdb_out, half the O loop's degeneration, the X loop back on vcm,
+   single-unit followers, 2 pF on fdb_out's cascode line (which the release kicks by 1 V).
+   None ended the cycle. The start-up row is at 2.7 V, where the same release settles.
