@@ -56,10 +56,6 @@ ipcmo 0 cmod dc 0 ac 0
 
 * guesses on the core's nets from those of the filter (written by make layout), and on the bench's
 .include build/benches/corestb_nodeset.inc
-
-* the threshold's hbts held at ambient, as in benches/thermal.inc
-vthermalq1 xstage.xcore.xuvlo_xq1.t 0 dc 0
-vthermalq2 xstage.xcore.xuvlo_xq2.t 0 dc 0
 .nodeset v(a2p)={vdd/2} v(a2n)={vdd/2} v(y2p)={vdd/2} v(y2n)={vdd/2} v(x2p)={vdd/2} v(x2n)={vdd/2}
 + v(z2p)={vdd/2} v(z2n)={vdd/2} v(o2p)={vdd/2} v(o2n)={vdd/2}
 + v(cmxd)={guess_cmx} v(cmxl)={guess_cmx} v(cmzd)={guess_cmz} v(cmzl)={guess_cmz}

@@ -3,7 +3,6 @@ kawlpf buffer step response, alone and inside both op-amps
 .include benches/board.inc
 .include benches/nodeset.inc
 .include build/benches/junction_nodeset.inc
-.include benches/thermal.inc
 .include benches/nodeset_joined.inc
 .include benches/nodeset_buffer.inc
 vdd vdd 0 dc {vdd}
@@ -22,6 +21,11 @@ ezhold zhold vss vcm vss 1
 vholdzp zp zhold dc 0 pulse(0 0 20n 1n 1n 150n 2u)
 vholdzn zn zhold dc 0 pulse(0 0 20n 1n 1n 150n 2u)
 .ends fdcfoa
+
+* with z held the z loops have no dc feedback, so each one's integrator is held at its working
+* level; left free it wound to a rail and the slow corners found no operating point
+vzint1 xdut.xa1.xcore.xcmz_xcore_integrator 0 dc {guess_zint}
+vzint2 xdut.xa2.xcore.xcmz_xcore_integrator 0 dc {guess_zint}
 
 * each buffer alone as a unity buffer, loaded as in the filter
 .include benches/buffers.inc

@@ -4,7 +4,6 @@ kawlpf quiescent supply current
 .include benches/board.inc
 .include benches/nodeset.inc
 .include build/benches/junction_nodeset.inc
-.include benches/thermal.inc
 .include benches/nodeset_joined.inc
 vdd vdd 0 dc {vdd}
 .option method=gear reltol=1e-4

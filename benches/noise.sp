@@ -4,7 +4,6 @@ kawlpf input-referred noise
 .include benches/board.inc
 .include benches/nodeset.inc
 .include build/benches/junction_nodeset.inc
-.include benches/thermal.inc
 .include benches/nodeset_joined.inc
 .param acsig=1
 vdd vdd 0 dc {vdd}

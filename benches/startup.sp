@@ -3,7 +3,6 @@ kawlpf start-up, worst of a 10 us ramp, a 1 ms ramp, a dead start and a start wi
 .include benches/board.inc
 .include benches/nodeset.inc
 .include build/benches/junction_nodeset.inc
-.include benches/thermal.inc
 .include benches/nodeset_joined.inc
 .option method=gear reltol=1e-4
 .include benches/solver.inc
@@ -62,7 +61,13 @@ if healthy2 lt 0.3m
   echo "op-amp 2 draws under 0.3 mA at the operating point, so there is no healthy reference"
 end
 
-foreach case 1 2 3 4
+* the shortest cases first; the first case that does not settle ends the run, since the row
+* then has no figure
+set tcase1 = 0
+set tcase2 = 0
+set tcase3 = 0
+set tcase4 = 0
+foreach case 3 4 1 2
   alterparam start=0
   alterparam hold=0
   if $case = 1
@@ -168,6 +173,10 @@ foreach case 1 2 3 4
     echo "t_case{$case}_us = $&t_case"
   end
   set tcase{$case} = "$&t_case"
+  if $settled = 0
+    echo "case $case: not settled, so the remaining cases were not run"
+    break
+  end
 end
 
 * no figure unless every case ended settled at its healthy operating point

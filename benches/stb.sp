@@ -3,7 +3,6 @@ kawlpf loop stability, tian probes in every loop of both op-amps
 .include benches/board.inc
 .include benches/nodeset.inc
 .include build/benches/junction_nodeset.inc
-.include benches/thermal.inc
 vdd vdd 0 dc {vdd}
 .option method=gear reltol=1e-4
 .include benches/solver.inc

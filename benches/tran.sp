@@ -4,7 +4,6 @@ kawlpf two-tone transient, 1 mhz passband and 10 mhz stopband
 .include benches/board.inc
 .include benches/nodeset.inc
 .include build/benches/junction_nodeset.inc
-.include benches/thermal.inc
 .include benches/nodeset_joined.inc
 * 0.2 vpp differential each tone
 .param tone1=0.05 tone2=0.05

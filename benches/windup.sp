@@ -18,13 +18,13 @@ vgateo gateo 0 dc 0 pwl(0 0 0.1n {holdo} 10n {holdo} 11n 0)
 .model holdswitch sw vt=0.5 vh=0.1 ron=1 roff=1e12
 
 * nets inside the drawn core, the only names here that follow a block's inside; on the
-* schematic (--schematic) they are xdut.xa2.xcore.xcmx.integrator and so on
-sholdx xdut.xa2.xcore.xcmx_integrator 0 gatex 0 holdswitch
-sholdz xdut.xa2.xcore.xcmz_integrator 0 gatez 0 holdswitch
-sholdo xdut.xa2.xcore.xcmo_integrator 0 gateo 0 holdswitch
-eintx intx 0 xdut.xa2.xcore.xcmx_integrator 0 1
-eintz intz 0 xdut.xa2.xcore.xcmz_integrator 0 1
-einto into 0 xdut.xa2.xcore.xcmo_integrator 0 1
+* schematic (--schematic) they are xdut.xa2.xcore.xcmx.xcore.integrator and so on
+sholdx xdut.xa2.xcore.xcmx_xcore_integrator 0 gatex 0 holdswitch
+sholdz xdut.xa2.xcore.xcmz_xcore_integrator 0 gatez 0 holdswitch
+sholdo xdut.xa2.xcore.xcmo_xcore_integrator 0 gateo 0 holdswitch
+eintx intx 0 xdut.xa2.xcore.xcmx_xcore_integrator 0 1
+eintz intz 0 xdut.xa2.xcore.xcmz_xcore_integrator 0 1
+einto into 0 xdut.xa2.xcore.xcmo_xcore_integrator 0 1
 
 .control
 set num_threads=1

@@ -899,13 +899,19 @@ Guesses at one process left Newton short
    drawn fingers mended (above), the filter's ac testbench solves by Newton at all four
    corners.
 
-The threshold's HBTs lose selft in extraction
+The threshold's HBTs keep their self-heating on the drawn core (open)
    Cause: netlist/uvlo.sp gives both npn13G2 selft=0, since their thermal node gave Newton a
-   NaN at fast_cold, but the extracted core carries only nx. On it the thermal node turned to
-   NaN again and stopped the start-up transient at 9.6 us (design run of case 1 at tt, 2.7 V,
-   -40 C). Fix: benches/thermal.inc holds each HBT's thermal node at ambient with a 0 V
-   source, which is what selft=0 means, and corestb does the same. The item stays in the
-   pending list under a tool reason, since the extraction cannot carry the parameter.
+   NaN at fast_cold, but the extracted core carries only nx, so there the HBTs keep the kit's
+   self-heating. In the start-up testbench at tt, 2.7 V and -40 C the thermal node turned to
+   NaN in the 10 us ramp and stopped it at 9.6 us. Holding each thermal node at ambient with
+   a 0 V source in the testbenches let that ramp settle (1.70 us after vdd was up), but made
+   Newton fail at slow_hot in every filter testbench, so it was taken out again. The dead
+   start (case 3) stops at about 1 us with a timestep too small in these HBTs with or without
+   self-heating (design runs of copies of the testbench, one with selft=0 written into the
+   extracted netlist), so the start-up row has no figure. A threshold whose HBTs stay
+   convergent through a dead start is the open step; the 48-HBT variant designed for the
+   threshold's spread broke Newton of the whole filter at slow_cold and fast_cold in design
+   runs and is not in the netlists.
 
 Mismatch samples that Newton does not solve (open)
    Cause under study. At tt, 22 of 30 psrr samples solve by Newton from the guesses and are

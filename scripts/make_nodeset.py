@@ -126,8 +126,7 @@ def wanted(name):
     inner node block_device.node, and the nodes inside the kit's resistors do not exist there.
     """
     match = re.fullmatch(r"v\((.*)\)", name)
-    # thermal nodes: the benches hold the hbts' at ambient (benches/thermal.inc)
-    if not match or match.group(1).endswith((".dt", ".t")):
+    if not match or match.group(1).endswith(".dt"):
         return None
     node = match.group(1)
     if node in FILTER_NETS:
@@ -184,6 +183,8 @@ def main():
             lines.append(f".nodeset v({node})={fit(found, name)}")
     for kind in ("cmx", "cmz", "cmo"):
         lines.append(f".param guess_{kind}={fit(found, f'v(xdut.xa1.{kind})')}")
+    # the z loop's integrator, for the step testbench that holds z
+    lines.append(f".param guess_zint={fit(found, 'v(xdut.xa1.xcore.xcmz.xcore.integrator)')}")
     (ROOT / "benches/nodeset.inc").write_text("\n".join(lines) + "\n")
     print(f"benches/nodeset.inc: {len(lines) - 3} lines")
 
