@@ -212,7 +212,9 @@ are folded while the centre line that LVS reads stays within 0.8 % of the simula
 and cut in series beyond that; each junction is labelled. Every MOS is drawn with the
 schematic's ng, each finger at the schematic's width, since Magic gives one extracted device a
 finger and the model scales with the finger's width; the script stops on a finger over 20 um.
-``layout/rules.py`` checks, on the GDS, that
+The catch devices, the bias-line followers and the Z replicas' limiters sit in their block's
+general rows rather than beside the tails they serve; they carry no current in normal
+operation and match nothing. ``layout/rules.py`` checks, on the GDS, that
 every N+ area outside NWell lies within 20 um of a substrate tie (LU.b) and the wide-metal
 spacing rules. The core passes DRC and LVS (CI run).
 

@@ -6,9 +6,11 @@ worked through the specification and the plan with concrete cases at the worst c
 real loads and parasitics. A second reading of the plan later added S1 and S2. Each finding
 below was accepted, and its fix is part of the design. The figures in the failing-case and
 fix columns are the review's hand estimates. R11 to R22 come from the review of the revised
-plan. The last column says which run covers the finding and whether that run has been made;
-its figures are from the fresh-clone CI run of commit d572813 (2026-12-25) on the extracted
-core unless it says otherwise.
+plan, and R23 to R30 from the review of the drawn filter. The last column says which run
+covers the finding and whether that run has been made. For R1 to R22 its figures are from
+the fresh-clone CI run of commit d572813 (2026-12-25) on the extracted core unless it says
+otherwise; for R23 to R30 they are from the CI run of 2288a92 or from the named
+``signoff sim`` runs on the same sources.
 
 .. list-table::
    :header-rows: 1
@@ -240,8 +242,9 @@ core unless it says otherwise.
        the feedback pair's tail is about 0.15 V low, and is off in normal operation.
      - the fourth startup case (bias running, X and O held at 0 V by switches of the
        testbench until 10 ns). CI run: the case is part of startup (see R5); on the schematic the fourth case started
-       in 2.0 us at tt, and on the drawn core at slow_cold it still cycles after the clamp and
-       anti-windup changes (design runs, see the design notes).
+       in 2.0 us at tt, and on the drawn core at slow_cold it still cycled after the clamp and
+       anti-windup changes (design runs, see the design notes). The clamps were later replaced
+       by catch devices, see R23.
    * - R21
      - A split-tail source follows its gate, so at the peaks of a 1 Vpp output at slow_cold
        the low device's source falls about 0.19 V below its quiet value.
