@@ -27,6 +27,10 @@ schematic, at tt (3.3 V, 27 C) unless a corner is named, and comes from one of t
    * - final CI run
      - the same commands in the fresh-clone CI run of 2026-12-25 on commit d572813, whose
        circuits and testbenches the present sources keep; the runs of the README's results
+   * - CI run of 4244390
+     - the fresh-clone CI run of 2026-12-25 on commit 4244390 (the present circuits), which
+       signed off fdcfoa_core and was stopped in the filter's psrr samples; its ac, noise and
+       thd runs and 22 tt psrr samples finished
    * - named ``signoff sim``
      - the command given beside the figure, on the present sources unless the entry says
        that a copy was modified
@@ -812,6 +816,18 @@ Continuous integration took 50 minutes on the extracted core
    run at a relative tolerance of 1e-4 and only the 1 ms ramp keeps 1e-5; how much time that
    saves was not measured. Open.
 
+Continuous integration does not finish on the present sources (open)
+   Cause: the mismatch samples that Newton does not solve. The fresh-clone run of 4244390
+   signed off fdcfoa_core in under two minutes (corestb by Newton at every corner, 37 s) and
+   finished the filter's ac, noise and thd testbenches, but 8 of the 30 tt psrr samples then
+   ran for over 13 minutes each inside ngspice's transient fallback, which cannot be turned
+   off and which met a NaN in the threshold's HBT self-heating; cutting its length to 2 fs did
+   not bound them, and the run was stopped. The run of 2288a92, with gmin and source stepping
+   still on, was stopped the same way after 25 minutes. The other testbenches were made
+   shorter: the start-up cases are bounded by points and the run stops at the first case that
+   does not settle, the step testbench runs 330 ns a case, stb 25 points a decade, and iq and
+   offset come from the operating point. Their total in one run was not measured. Open.
+
 noise gave no figure with klu
    Cause: ngspice's noise analysis does not run with klu, so the first run of the filter on
    the extracted core printed no noise figure. Fix: the noise testbench keeps the default
@@ -927,8 +943,13 @@ Mismatch samples that Newton does not solve (open)
    shunts and the transient operating point started from the supply ramp did not give a live
    point for these samples (design runs). Whether these samples also have a live state that
    Newton misses, or whether the bounded shares are too narrow for the mismatch, was not
-   settled. The state guard of every testbench refuses such points, so psrr and offset print
-   no figure for them.
+   settled. psrr, offset and the step testbench therefore take Newton's point or none: they
+   turn gmin and source stepping off and cut ngspice's transient fallback to 2 fs, and the
+   state guard (benches/state.inc) refuses any point that moves in a 200 ns transient run
+   from it with no stimulus. A DC point moves by under 0.01 mV there, the fallback's point of
+   sample 6 by 1271 mV (``signoff sim`` of offset at tt). Before this, each such sample spent
+   minutes in gmin and source stepping and the first fresh-clone run of these sources did not
+   finish its psrr samples in 25 minutes.
 
 A release at ff, 3.6 V and -40 C ends in a limit cycle (open)
    Cause not found. With X and O of both op-amps held at 0 V for 20 ns and then released,

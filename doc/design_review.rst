@@ -260,3 +260,89 @@ otherwise; for R23 to R30 they are from the CI run of 2288a92 or from the named
      - the fixed-supply runs (make supply) and startup at every corner. The threshold rises at 2.42 to 2.48 V and falls at 2.30 to 2.37 V (design
        runs of the cell alone). At tt the band without the threshold tops out at 2.4 V, so the
        falling edge is below the 2.5 V asked for; see the design notes. Open.
+   * - R23
+     - The cut-off state (a buffer's pairs off, X or O at a rail) was not excluded: each
+       gate node then took in more than it passed on, both clamps compared one tail with
+       the other, and the Z replicas copied a gate voltage rather than a current.
+     - blocking
+     - A catch on every tail that passes the tail's current to both pair drains once the
+       tail falls (fdb_in: switched by a comparator; fdb_out: a diode-referenced NMOS), no
+       clamps, and limits on the Z replicas' cascode gates from X.
+     - cmsweep and the row cm_hold (the project's own, at most 50 mV). Before the change
+       (netlists of 77e18f7): 338 mV for fdb_out at tt, fdb_in jumping about 985 mV at
+       0.75 V of input common mode, no figure elsewhere. After: 1.61 mV at tt, 5.29 at
+       slow_hot and 1.24 at fast_cold; at slow_cold the sweep of fdb_in stops where
+       neither Newton nor gmin stepping finds the next point (``signoff sim`` of cmsweep).
+       Open at slow_cold.
+   * - R24
+     - Outside about +-0.3 V the clamps made each buffer follow its input common mode and
+       closed the X, Rf, Z, O loop; the X loop could carry common-mode current through Rf
+       that Z had to absorb.
+     - major
+     - No relative clamps; the X loop compares X with the O loop's own average (ocm_level).
+     - zsweep (benches/states.toml, outside CI). Before: O2 moved 272.8 mV at slow_hot, no
+       figure at the other corners. On the new netlists only design runs of the schematic
+       were made: O moved under 5 mV at tt and slow_cold for -150 to +150 uA into Z.
+       zsweep itself was not run again.
+   * - R25
+     - ngspice's fallback operating point is a fixed-time dead start, and fdb_in took about
+       4 us to leave the cut-off state; the guesses came from tt at 27 C only.
+     - major
+     - Followers on fdb_in's two bias lines behind their filters; guesses at three
+       processes and two supplies, chosen in the deck by the kit's mobility parameter; every
+       finger drawn at the schematic's width (the wider fingers had moved fdb_in's tails by
+       10 % at ff, -40 C, which left fast_cold without an operating point).
+     - deadstart (outside CI). Before: 3.69, 4.76, none and 3.27 us. After: design runs of
+       the schematic released from X and O at 0 V settle in 1.5 to 2.3 us; deadstart itself
+       was not run again. The filter's ac, noise, iq, stb, thd and tran testbenches and
+       corestb solve by Newton at every corner (``signoff sim`` and the CI run of 4244390, no
+       fallback note for them); at tt 22 of 30 psrr samples solve by Newton and give 45.5 dB
+       or more, the other 8 do not and give no figure (CI run of 4244390, stopped in psrr).
+       Open for the mismatch samples.
+   * - R26
+     - The integrators wound to a floor at full output, with no ceiling.
+     - major
+     - Bounded integrators: a degenerated pair on its own tails against a replica level,
+       0 to 6 uA into the cell's output, with a floor and a ceiling from the same replica.
+     - windup (outside CI). Before: excursions of 1297 to 1776 mV, back within 20 mV only at
+       slow_hot. Not run again on the new netlists. startup at tt, 2.7 V, -40 C: the 10 us
+       ramp settles 1.70 us after vdd is up, the 1 ms ramp at once and the release of X
+       and O from 0 V in 2.52 us, but the dead start stops at about 1 us with a timestep
+       too small in the supply threshold's HBTs, so the row has no figure (``signoff sim``
+       of startup). Open.
+   * - R27
+     - The supply threshold releases every power-up from the cut-off state and falls inside
+       the oscillation band; abp's sink is in triode near the release.
+     - major
+     - abp driven by a follower from a replica drain of its own (netlist/bias.sp). The
+       threshold itself is unchanged.
+     - the supply-sweep and make supply runs were not made on the present netlists (pending
+       rows supply-threshold and supply-slow-hot). abp's follower: within 13 mV of its former
+       values from 2.7 to 3.6 V at the four corners (design runs of the cell alone).
+   * - R28
+     - The stopband comes back up to -37 dB at 40 MHz.
+     - major
+     - Taken up after this work (the stopband row).
+     - not built yet.
+   * - R29
+     - Run time was bounded by seconds, not by counts.
+     - major
+     - No minutes overrides; the start-up cases bounded by points and stopped at the first
+       case that does not settle; the step testbench shortened to 330 ns a case; stb at 25
+       points a decade; iq and offset from the operating point.
+     - no complete CI run of the present sources: the fresh-clone run of 4244390 was stopped
+       20 minutes into the filter's spec stage, with 8 psrr samples each over 13 minutes in
+       ngspice's transient fallback after Newton failed, although their fallback is cut to
+       2 fs. Open.
+   * - R30
+     - Benches passed on dead or half-started circuits.
+     - major
+     - benches/state.inc: every filter testbench prints vdd, vcm, the six common modes and
+       each op-amp's supply current at its operating point and gives no figure unless vcm is
+       within 10 mV of vdd/2, every common mode within 40 mV of vcm and each supply current
+       within 0.8 to 1.8 mA, and none of them moves in a 200 ns transient run from the point
+       with no stimulus (under 2 mV and 20 uA); fdbcm, cmsweep and fdbstep check their
+       buffers alone the same way, and fdbcm's and fdbstep's loads now end on a copy of vcm.
+     - the testbenches' state lines in every run.log. A DC point moved under 0.01 mV in that
+       check, a transient-fallback point of a psrr sample 1271 mV (``signoff sim`` of offset
+       at tt).

@@ -28,67 +28,73 @@ are 7.5 pF (cap_cmim), Rf is 1.5 kOhm. The design notes give the reasons.
 ## Results
 
 The figures below are from the extracted core (kit transistors, rppd, cap_cmim and the
-capacitance of the drawn fdcfoa_core), made by `signoff run signoff/kawlpf.toml` in the
-fresh-clone CI run of 2026-12-25 on commit d572813 (later commits change only the documents,
-netlist comments and the reasons in the pending list). A cross marks a figure that misses its limit, and
-"none" a run that gave no figure. Rows without a corner run only where the specification
-states them. psrr gives the worst of the mismatch samples that gave a figure at each corner,
-and offset_stretch the sigma of the tt samples that gave one. Every row not yet met, and
-every part not built yet, is listed with its reason in `signoff/pending`.
+capacitance of the drawn fdcfoa_core), made by one of three runs on the present circuits,
+named in the last column: "CI" is the fresh-clone CI run of 2026-12-25 on commit 4244390,
+stopped in its psrr stage after the ac, noise and thd testbenches and 22 psrr samples at tt
+had finished (the other 8 tt samples ran for over 13 minutes each, see below); "sim" is
+`signoff sim signoff/kawlpf.toml BENCH` on the same circuits (commit 8e2f5a5 onwards, with the
+testbenches of that time); "d572813" is the last complete CI run, for the one row whose
+testbench and circuit have not changed since. A cross marks a figure that misses its limit,
+"none" a run that gave no figure and "not run" a corner that was not reached. psrr gives the
+worst of the mismatch samples that gave a figure, with their count, and offset_stretch the
+sigma of the tt samples. Every row not yet met, and every part not built yet, is listed with
+its reason in `signoff/pending`.
 
-| row | limit | unit | tt | slow_hot | slow_cold | fast_cold |
-|---|---|---|---|---|---|---|
-| gain | ≥ 7.9 and ≤ 8.5 | dB | 8.20 | 8.19 | 8.19 | 8.20 |
-| f3db | ≥ 3.4 and ≤ 5.4 | MHz | 4.266 | 3.49 | 3.58 | 5.27 |
-| peaking | ≤ 0.8 | dB | 0.26 | 0.30 | 0.28 | 0.22 |
-| thd (2.7 V) | ≤ -45 | dBc | -53.9 | -55.2 | -45.7 | -53.3 |
-| thd_stretch (2.7 V, stretch) | ≤ -55 | dBc | -53.9 ✗ | -55.2 | -45.7 ✗ | -53.3 ✗ |
-| noise | ≤ 50 | nV/rtHz | 32.9 | 42.2 | 31.2 | 26.5 |
-| psrr | ≥ 40 | dB | 45.4 (27 of 30) ✗ | 39.9 (22 of 30) ✗ | 39.6 (17 of 30) ✗ | 46.8 (29 of 30) ✗ |
-| iq | ≤ 2.6 | mA | 2.57 |  |  |  |
-| offset_stretch (stretch) | ≤ 5 | mV | none (6.3 from 27 of 30) ✗ |  |  |  |
-| pm_cmx1 | ≥ 55 | deg | 106.2 | 106.4 | 104.3 | 86.9 |
-| pm_cmz1 | ≥ 55 | deg | 87.5 | 87.6 | 104.2 | 89.8 |
-| pm_cmo1 | ≥ 55 | deg | 86.0 | 85.9 | 87.6 | 82.3 |
-| pm_cmx2 | ≥ 55 | deg | 101.1 | 109.3 | 98.8 | 83.1 |
-| pm_cmz2 | ≥ 55 | deg | 86.8 | 86.0 | 107.8 | 89.3 |
-| pm_cmo2 | ≥ 55 | deg | 61.0 | 61.8 | 63.1 | 57.0 |
-| pm_dm1 | ≥ 45 | deg | 51.7 | 51.4 | 51.6 | 50.8 |
-| pm_dm2 | ≥ 45 | deg | 46.7 | 45.7 | 46.8 | 46.4 |
-| fdb_overshoot | ≤ 15 | % | 14.2 | none ✗ | none ✗ | none ✗ |
-| startup | ≤ 20 | us | none ✗ | none ✗ | none ✗ | none ✗ |
-| main_gain_tt | ≥ 7.9 and ≤ 8.5 | dB | 8.30 |  |  |  |
-| main_reject_tt | ≥ 20 | dB | 27.3 |  |  |  |
-| main_gain | ≥ 7.9 and ≤ 8.5 | dB | 8.30 | 8.36 | 8.34 | 8.27 |
-| main_reject | ≥ 20 | dB | 27.3 | 33.5 | 32.8 | 20.4 |
-| model_f3db | ≤ 3 | % | not built | not built | not built | not built |
-| fdb_cmgain (own) | ≤ -20 | dB | -20.7 | -25.1 | -26.4 | -28.1 |
-| inphase_x1 (own) | ≤ -6 | dB | -15.2 | -10.8 | -11.8 | -14.5 |
-| inphase_x2 (own) | ≤ -6 | dB | -13.4 | -12.3 | -12.5 | -12.3 |
-| rppd_noise (own) | ≥ 0.95 and ≤ 1.05 | | 1.000 | 1.000 |  |  |
+| row | limit | unit | tt | slow_hot | slow_cold | fast_cold | run |
+|---|---|---|---|---|---|---|---|
+| gain | ≥ 7.9 and ≤ 8.5 | dB | 8.20 | 8.19 | 8.19 | 8.20 | CI |
+| f3db | ≥ 3.4 and ≤ 5.4 | MHz | 4.269 | 3.49 | 3.58 | 5.27 | CI |
+| peaking | ≤ 0.8 | dB | 0.25 | 0.31 | 0.27 | 0.22 | CI |
+| thd (2.7 V) | ≤ -45 | dBc | -54.0 | -52.1 | -46.6 | -53.6 | CI |
+| thd_stretch (2.7 V, stretch) | ≤ -55 | dBc | -54.0 ✗ | -52.1 ✗ | -46.6 ✗ | -53.6 ✗ | CI |
+| noise | ≤ 50 | nV/rtHz | 32.9 | 42.2 | 31.2 | 26.4 | CI |
+| psrr | ≥ 40 | dB | 45.5 (22 of 30) ✗ | not run | not run | not run | CI |
+| iq | ≤ 2.6 | mA | 2.53 |  |  |  | sim |
+| offset_stretch (stretch) | ≤ 5 | mV | 7.4 (20 of 30) ✗ |  |  |  | sim |
+| pm_cmx1 | ≥ 55 | deg | 74.9 | 73.5 | 77.6 | 72.4 | sim |
+| pm_cmz1 | ≥ 55 | deg | 77.7 | 84.5 | 88.2 | 72.6 | sim |
+| pm_cmo1 | ≥ 55 | deg | 76.7 | 76.3 | 77.3 | 74.9 | sim |
+| pm_cmx2 | ≥ 55 | deg | 74.9 | 73.4 | 77.5 | 72.4 | sim |
+| pm_cmz2 | ≥ 55 | deg | 78.1 | 85.0 | 88.7 | 73.0 | sim |
+| pm_cmo2 | ≥ 55 | deg | 60.7 | 61.1 | 61.7 | 58.5 | sim |
+| pm_dm1 | ≥ 45 | deg | 52.2 | 51.0 | 52.6 | 51.4 | sim |
+| pm_dm2 | ≥ 45 | deg | 46.7 | 45.07 | 47.1 | 46.4 | sim |
+| fdb_overshoot | ≤ 15 | % | 13.7 (case 1) | none ✗ | none ✗ | 18.1 (case 1) ✗ | sim |
+| startup | ≤ 20 | us | none ✗ |  |  |  | sim |
+| main_gain_tt | ≥ 7.9 and ≤ 8.5 | dB | 8.30 |  |  |  | sim |
+| main_reject_tt | ≥ 20 | dB | 27.3 |  |  |  | sim |
+| main_gain | ≥ 7.9 and ≤ 8.5 | dB | 8.30 | 8.35 | 8.34 | 8.27 | sim |
+| main_reject | ≥ 20 | dB | 27.3 | 33.4 | 32.9 | 20.35 | sim |
+| model_f3db | ≤ 3 | % | not built | not built | not built | not built | |
+| fdb_cmgain (own) | ≤ -20 | dB | -19.95 ✗ | -19.30 ✗ | -19.71 ✗ | -20.28 | sim |
+| cm_hold (own) | ≤ 50 | mV | 1.61 | 5.29 | none ✗ | 1.24 | sim |
+| inphase_x1 (own) | ≤ -6 | dB | -18.9 | -12.2 | -13.4 | -19.2 | sim |
+| inphase_x2 (own) | ≤ -6 | dB | -18.5 | -12.2 | -13.4 | -18.4 | sim |
+| rppd_noise (own) | ≥ 0.95 and ≤ 1.05 | | 1.000 | 1.000 |  |  | d572813 |
 
-psrr is judged on all 30 samples at each corner, so a corner whose samples did not all give
-a figure counts as missed. A sample gives none when its operating point lands in a wrong
-state (its 100 kHz gain outside 7.9 to 8.5 dB) or when it runs past the testbench's 6 minute
-limit; these are the samples that Newton does not solve and that ngspice's transient
-fallback carries. The same fallback leaves the step testbench without a figure at three
-corners. The start-up row gives no figure within its 12 minute limit at any corner;
-design runs of its cases are in the design notes. fdb_cmgain runs the buffers alone on their
-schematics. The design notes give the causes of every miss. pm_dm2 at slow_hot keeps 0.7
-degrees of margin, thd at slow_cold 0.7 dB, main_reject at fast_cold 0.4 dB and
-fdb_overshoot at tt 0.8 %.
+Every filter testbench prints the state it measured (vcm, the six common modes, each op-amp's
+supply current, and how far they move in 200 ns from the operating point) and gives no figure
+unless the filter is alive by all of them. psrr and offset take Newton's operating point or
+none, so a mismatch sample that Newton does not solve from the guesses gives no figure; the
+design notes give what is known of those samples. The start-up row has no figure because the
+dead start stops at about 1 us with a timestep too small in the supply threshold's HBTs; at tt
+the other three cases settle within 2.6 us (design notes). fdb_overshoot's figures at tt and
+fast_cold are case 1 (fdb_out alone) only, from a run stopped before the other cases; the
+slow corners found no operating point for that testbench. fdb_cmgain and cm_hold run the
+buffers alone on their schematics. pm_dm2 at slow_hot keeps 0.07 degrees of margin and
+main_reject at fast_cold 0.35 dB.
 
-fdcfoa_core (`signoff run signoff/fdcfoa_core.toml`, same CI run): SIGNOFF PASS. DRC zero
-errors, LVS match, extraction (capacitance only), the planted substrate-tie fault caught;
-230.4 by 1377.7 um, 273 devices drawn as 527 fingers and pieces. core_pm_cm, the worst of the
-three common-mode loops of one extracted core wired as op-amp 2, is 69.0 degrees at tt, 69.9
-at slow_hot, 71.3 at slow_cold and 64.3 at fast_cold (the O loop; the Z loop keeps 88.2 to
-103.3).
+fdcfoa_core (`signoff run signoff/fdcfoa_core.toml`, CI run of 4244390): SIGNOFF PASS. DRC
+zero errors, LVS match, extraction (capacitance only), the planted substrate-tie fault caught;
+261.5 by 1324.6 um, 316 devices drawn as 785 fingers, each at the schematic's finger width, and
+resistor pieces. core_pm_cm, the worst of the three common-mode loops of one extracted core
+wired as op-amp 2, is 70.9 degrees at tt, 69.9 at slow_hot, 72.0 at slow_cold and 68.0 at
+fast_cold (the O loop), each operating point by Newton.
 
 ![differential response at tt](doc/plots/response_tt.png)
 
 The plot is generated by `make sim` (scripts/response.py) from the AC testbench at tt, on the
-extracted core.
+extracted core; the one shown was drawn from the AC run of the CI run of 4244390.
 
 ![fdcfoa_core](doc/plots/layout_core.png)
 
@@ -126,13 +132,11 @@ testbenches to the specification's limits at every corner. Its last line is the 
 | `make test` | the test command of continuous integration: the layout and its own rule check, `signoff run` on every configuration in `signoff/`, then pytest, then the pending list and each verdict |
 
 `.ci/run` installs the system tools that the tests use and calls `make test`, which builds the
-Python environment in `build/venv` first. On a fresh clone of d572813 with 8 cores and an
-empty HOME it took 3276 s on 2026-12-25, of which the filter's spec check took 2505 s and its
-start-up fault 726 s, over the 30 minutes that CI aims at (see the design notes). That run
-ended with SIGNOFF PASS for fdcfoa_core and SIGNOFF OPEN for kawlpf (every failure on the
-pending list), and 66 pytest cases passed. offset_stretch gave no figure there because 3 of
-its 30 samples ran past the 6 minute limit; the sigma of the 27 that finished, read from their
-logs, is 6.3 mV.
+Python environment in `build/venv` first. No complete run exists for the present sources. The
+fresh-clone run of 4244390 (8 cores, empty HOME) signed off fdcfoa_core in under two minutes
+and was stopped 20 minutes into the filter's spec stage, with 8 tt psrr samples each running
+for over 13 minutes in ngspice's transient fallback after Newton had failed; the run of
+2288a92 before it was stopped the same way. The last complete run, of d572813, took 3276 s.
 
 ## Layout of the project
 
@@ -140,7 +144,7 @@ logs, is 6.3 mV.
 |---|---|
 | netlist/ | one block a file: fdb_in, fdb_out, xzmirror, cmfb (with cmfb_z, the Z loop's cell), bias, uvlo (leaf blocks), fdcfoa_core, fdcfoa, kawlpf |
 | layout/ | `fdcfoa_core.py` (the drawn core, from the netlists), `rules.py` (own layout checks), `plot_layout.py` |
-| benches/ | ngspice testbenches; `sweeps.toml`, `supply.toml`, `band.toml` and `states.toml` for the runs outside CI |
+| benches/ | ngspice testbenches; `state.inc`, the state guard that every filter testbench includes, `metered.inc`, the op-amp with its supply current brought out; `sweeps.toml`, `supply.toml`, `band.toml` and `states.toml` for the runs outside CI |
 | signoff/ | `kawlpf.limits.toml` and `fdcfoa_core.limits.toml` (the specification's corners and rows, unchanged), `kawlpf.toml`, `fdcfoa_core.toml`, `pending` |
 | scripts/ | `response.py` (figures and plot of an AC run), `noise_blocks.py` (noise by block), `make_nodeset.py` (operating-point guesses) |
 | tests/ | pytest cases, own inputs in `cases/`, planted faults in `faults/` |
