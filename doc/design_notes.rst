@@ -941,9 +941,12 @@ Mismatch samples that Newton does not solve (open)
    integrators at 3.23 V, near the ceiling, and Z1 270 mV over vcm; sample 6, from gmin
    stepping, has Z2 at 2.87 V and X2 319 mV over vcm. 1000 Newton iterations, 10 TOhm
    shunts and the transient operating point started from the supply ramp did not give a live
-   point for these samples (design runs). Whether these samples also have a live state that
-   Newton misses, or whether the bounded shares are too narrow for the mismatch, was not
-   settled. psrr, offset and the step testbench therefore take Newton's point or none: they
+   point for these samples (design runs). Sample 4's point is a real DC state: with the
+   testbench of 4244390 and the 1 TOhm shunts it moved under 0.0001 mV in the 200 ns check,
+   with op-amp 1's X and Z integrators at their ceiling, X1 134 mV and Z1 274 mV over vcm
+   (design run). So for that sample the bounded shares (0 to 6 uA) are too narrow for its
+   mismatch, and the filter can hold a second DC state; a wider share, at the same loop gain,
+   is the next step. For the other samples it was not settled. psrr, offset and the step testbench therefore take Newton's point or none: they
    turn gmin and source stepping off and cut ngspice's transient fallback to 2 fs, and the
    state guard (benches/state.inc) refuses any point that moves in a 200 ns transient run
    from it with no stimulus. A DC point moves by under 0.01 mV there, the fallback's point of
