@@ -1,4 +1,5 @@
 kawlpf start-up, worst of a 10 us ramp, a 1 ms ramp, a dead start and a start with x and o low
+.include benches/metered.inc
 .include netlist/kawlpf.sp
 .include benches/board.inc
 .include benches/nodeset.inc
@@ -27,11 +28,6 @@ shx2n xdut.x2n 0 hold 0 holdswitch
 sho2p xdut.o2p 0 hold 0 holdswitch
 sho2n xdut.o2n 0 hold 0 holdswitch
 
-* the op-amp as in fdcfoa.sp, with its supply current brought out
-.subckt fdcfoa yp yn xp xn zp zn op on vcm vdd vss
-vsupply vdd vddcore dc 0
-xcore yp yn xp xn zp zn op on vcm vddcore vss cmx cmx cmz cmz cmo cmo fdcfoa_core
-.ends fdcfoa
 
 * dead start: vdd steps to its final value in 10 ns from the unpowered state, so every bias net
 * starts at zero current. .ic on the bias nets was tried: the constrained operating point does

@@ -1,9 +1,9 @@
 """Write benches/nodeset.inc, nodeset_joined.inc, nodeset_buffer.inc and nodeset_bufin.inc: operating-point guesses for the filter, linear in vdd.
 
 ngspice's gmin and source stepping do not find the working state of the class-AB buffers, so every
-bench starts from these guesses. The script powers the filter up in a transient at typical process and
-27 C for two supplies, solves the operating point from where the transient ends, and fits each
-node voltage as a + b * vdd.
+bench starts from these guesses. The script powers the schematic up in a transient at three
+processes (tt at 27 C, ss and ff at -40 C) and two supplies, solves the operating point from where
+each transient ends, and fits each node voltage as a + b * vdd within each process.
 """
 
 import os
