@@ -828,6 +828,20 @@ Continuous integration does not finish on the present sources (open)
    does not settle, the step testbench runs 330 ns a case, stb 25 points a decade, and iq and
    offset come from the operating point. Their total in one run was not measured. Open.
 
+The common-mode gain testbench ran out of memory with klu
+   Cause: fdbcm alone kept klu, and klu cannot take a nodeset on a node that has no matrix
+   element yet, so both of its ac runs aborted ("doAnalyses: out of memory") and gave no
+   figure. Fix: fdbcm uses the default solver like the other testbenches
+   (benches/solver.inc). It then gives -19.95 dB at tt (``signoff sim`` of fdbcm, buffers'
+   schematics), which misses the project's own -20 dB row (pending).
+
+The start-up ramps began from a powered filter
+   Cause: vdd's dc value was the final supply while its ramp began at 0 V, and ngspice takes
+   the dc value for the operating point before a transient, so each ramp started from the
+   running filter and stepped vdd to 0 V at t = 0. Fix: the dc value follows the start value
+   (benches/startup.sp), so a ramp from 0 V starts unpowered and the healthy reference still
+   solves at the final supply.
+
 noise gave no figure with klu
    Cause: ngspice's noise analysis does not run with klu, so the first run of the filter on
    the extracted core printed no noise figure. Fix: the noise testbench keeps the default
@@ -886,9 +900,11 @@ A second DC state removed by construction
    Fix: the changes listed under The two buffers, Common-mode feedback and X-to-Z mirror
    (catch devices on every tail, followers on fdb_in's bias lines, bounded integrators with
    a floor and a ceiling, the X loop referred to O's common mode, limits on the Z replicas).
-   On the new netlists cmsweep gives 1.35 mV for fdb_in and 1.61 mV for fdb_out at tt
-   (``signoff sim signoff/kawlpf.toml cmsweep --corner tt``), and the row cm_hold (at most
-   50 mV, the project's own) holds it. In design runs of the schematic a common-mode current
+   On the new netlists cmsweep gives 1.35 mV for fdb_in and 1.61 mV for fdb_out at tt, 5.29
+   at slow_hot and 1.24 at fast_cold, on the buffers' schematics (``signoff sim
+   signoff/kawlpf.toml cmsweep``); at slow_cold its sweep of fdb_in stops where neither
+   Newton nor gmin stepping finds the next point. The row cm_hold (at most 50 mV, the
+   project's own) holds the figure. In design runs of the schematic a common-mode current
    of -150 to +150 uA into Z moved O by under 5 mV at tt and slow_cold, and X and O held at
    0 V for 20 ns and then released settled in 1.5 to 2.3 us at ff, tt and ss, 2.7 V,
    -40 C. zsweep, deadstart and windup were not run again on the new netlists.
@@ -903,7 +919,8 @@ A second DC state removed by construction
 The driver's common mode moved vcm
    Cause: the testbenches' source returned its common-mode current into the 20 kOhm vcm
    divider. At power-up C1 pulled that current through it, vcm moved by 0.75 V, and the
-   filter ran a 25 MHz common-mode cycle (design run of a copy of the start-up testbench).
+   filter ran a 25 MHz common-mode cycle (design run of a copy of the start-up testbench on the
+   schematic).
    Fix: the driver's common mode is a buffered copy of vcm (benches/board.inc), so it
    returns its current to its own supply, as a driving stage with its own common-mode
    output does.

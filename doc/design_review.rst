@@ -270,8 +270,8 @@ otherwise; for R23 to R30 they are from the CI run of 2288a92 or from the named
        clamps, and limits on the Z replicas' cascode gates from X.
      - cmsweep and the row cm_hold (the project's own, at most 50 mV). Before the change
        (netlists of 77e18f7): 338 mV for fdb_out at tt, fdb_in jumping about 985 mV at
-       0.75 V of input common mode, no figure elsewhere. After: 1.61 mV at tt, 5.29 at
-       slow_hot and 1.24 at fast_cold; at slow_cold the sweep of fdb_in stops where
+       0.75 V of input common mode, no figure elsewhere. After (buffers' schematics): 1.61 mV
+       at tt, 5.29 at slow_hot and 1.24 at fast_cold; at slow_cold the sweep of fdb_in stops where
        neither Newton nor gmin stepping finds the next point (``signoff sim`` of cmsweep).
        Open at slow_cold.
    * - R24
@@ -295,8 +295,8 @@ otherwise; for R23 to R30 they are from the CI run of 2288a92 or from the named
      - deadstart (outside CI). Before: 3.69, 4.76, none and 3.27 us. After: design runs of
        the schematic released from X and O at 0 V settle in 1.5 to 2.3 us; deadstart itself
        was not run again. The filter's ac, noise, iq, stb, thd and tran testbenches and
-       corestb solve by Newton at every corner (``signoff sim`` and the CI run of 4244390, no
-       fallback note for them); at tt 22 of 30 psrr samples solve by Newton and give 45.5 dB
+       corestb solve by Newton at every corner on the extracted core (``signoff sim`` and the
+       CI run of 4244390, no fallback note for them); at tt 22 of 30 psrr samples solve by Newton and give 45.5 dB
        or more, the other 8 do not and give no figure (CI run of 4244390, stopped in psrr).
        Open for the mismatch samples.
    * - R26
