@@ -934,19 +934,29 @@ Guesses at one process left Newton short
    drawn fingers mended (above), the filter's ac testbench solves by Newton at all four
    corners.
 
-The threshold's HBTs keep their self-heating on the drawn core (open)
+The threshold's HBTs keep their self-heating on the drawn core
    Cause: netlist/uvlo.sp gives both npn13G2 selft=0, since their thermal node gave Newton a
    NaN at fast_cold, but the extracted core carries only nx, so there the HBTs keep the kit's
    self-heating. In the start-up testbench at tt, 2.7 V and -40 C the thermal node turned to
    NaN in the 10 us ramp and stopped it at 9.6 us. Holding each thermal node at ambient with
    a 0 V source in the testbenches let that ramp settle (1.70 us after vdd was up), but made
-   Newton fail at slow_hot in every filter testbench, so it was taken out again. The dead
-   start (case 3) stops at about 1 us with a timestep too small in these HBTs with or without
-   self-heating (design runs of copies of the testbench, one with selft=0 written into the
-   extracted netlist), so the start-up row has no figure. A threshold whose HBTs stay
-   convergent through a dead start is the open step; the 48-HBT variant designed for the
-   threshold's spread broke Newton of the whole filter at slow_cold and fast_cold in design
-   runs and is not in the netlists.
+   Newton fail at slow_hot in every filter testbench, so it was taken out again. The 48-HBT
+   variant designed for the threshold's spread broke Newton of the whole filter at slow_cold
+   and fast_cold in design runs and is not in the netlists.
+
+The dead start stopped at 0.98 us with a timestep too small
+   Cause: the step, not the circuit. A copy of the start-up testbench at tt, 2.7 V and -40 C
+   with the threshold's nodes saved shows the threshold settled and enabled from 0.19 us on;
+   the filter passes through Z at the lower rail (13 to 16 mV) with X at 0.41 to 0.54 V and O
+   near vcm from 0.75 us, and the step failed at 0.98 us as X left that level, with ngspice
+   naming the threshold's HBT after its temperature limiter received NaN. At a relative
+   tolerance of 1e-4, or with a 2 ns step at 1e-3, the same case runs through and settles
+   2.88 us after vdd is up (design runs). Fix: the fast cases (the 10 us ramp, the dead start
+   and the release of X and O) run at 1e-4. The 1 ms ramp keeps 1e-5: at 1e-4 it still stops
+   with a timestep too small in the threshold's HBTs (at vdd 0.89 V at tt, 2.44 V at
+   fast_cold, 0.97 V at slow_cold), with or without their thermal nodes held at ambient
+   (design runs). The dead start is still slow to leave the state with Z at a rail: about
+   2 us of the 2.9 it takes.
 
 Mismatch samples that Newton does not solve (open)
    Cause under study. At tt, 22 of 30 psrr samples solve by Newton from the guesses and are
@@ -964,12 +974,33 @@ Mismatch samples that Newton does not solve (open)
    (design run). So for that sample the bounded shares (0 to 6 uA) are too narrow for its
    mismatch, and the filter can hold a second DC state; a wider share, at the same loop gain,
    is the next step. For the other samples it was not settled. psrr, offset and the step testbench therefore take Newton's point or none: they
-   turn gmin and source stepping off and cut ngspice's transient fallback to 2 fs, and the
-   state guard (benches/state.inc) refuses any point that moves in a 200 ns transient run
-   from it with no stimulus. A DC point moves by under 0.01 mV there, the fallback's point of
-   sample 6 by 1271 mV (``signoff sim`` of offset at tt). Before this, each such sample spent
-   minutes in gmin and source stepping and the first fresh-clone run of these sources did not
-   finish its psrr samples in 25 minutes.
+   turn gmin and source stepping off and deselect ngspice's transient fallback (see the next
+   entry), and the state guard (benches/state.inc) refuses any point that moves in a 200 ns
+   transient run from it with no stimulus. A DC point moves by under 0.01 mV there, the
+   fallback's point of sample 6 by 1271 mV (``signoff sim`` of offset at tt). Before this,
+   each such sample spent minutes in gmin and source stepping and the first fresh-clone run
+   of these sources did not finish its psrr samples in 25 minutes.
+
+   At slow_hot only 2 of 30 samples solve (``signoff sim signoff/kawlpf.toml psrr --corner
+   slow_hot``, 7.4 minutes; 49.2 and 58.3 dB), while the same testbench without mismatch
+   solves (107 dB). In copies of a failing sample's deck every printed node ends Newton's 100
+   iterations exactly at its guess, so Newton never leaves the phase in which the guesses are
+   held: some device or inner node does not converge there. With the mismatch of the HV MOS
+   alone, 3 of 4 seeds failed; with the resistors' alone, 4 of 4 solved. 400 iterations,
+   tolerances of 0.05 and 10 mV, klu, 1 TOhm shunts, only the 52 main guesses, no guesses at
+   all, and the supply threshold's outputs forced on did not give a solution for these
+   samples (design runs at slow_hot). Cause not found; the sensitivity of the slow, hot
+   circuit to MOS mismatch from the guesses is the open step.
+
+The transient fallback ran without end in samples that Newton left with NaN
+   Cause: ``optran 1 0 0 1f 2f 0`` in benches/newton_only.inc does not cut the fallback
+   short: it selects it. A tt psrr sample whose Newton iterations ended with NaN (the HBTs'
+   temperature limiter received NaN) then ran for over 13 minutes inside it, which kept the
+   fresh-clone CI runs of 2288a92 and 4244390 from finishing. Fix: a step of 0 deselects the
+   fallback (``optran 1 0 0 0 2f 0``), so such a sample fails its operating point at once and
+   gives no figure. The 30 tt psrr samples now take 2.2 minutes on 8 cores, the same 22
+   solved samples giving the same figures (``signoff sim signoff/kawlpf.toml psrr --corner
+   tt``).
 
 A release at ff, 3.6 V and -40 C ends in a limit cycle (open)
    Cause not found. With X and O of both op-amps held at 0 V for 20 ns and then released,

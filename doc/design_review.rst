@@ -305,11 +305,12 @@ otherwise; for R23 to R30 they are from the CI run of 2288a92 or from the named
      - Bounded integrators: a degenerated pair on its own tails against a replica level,
        0 to 6 uA into the cell's output, with a floor and a ceiling from the same replica.
      - windup (outside CI). Before: excursions of 1297 to 1776 mV, back within 20 mV only at
-       slow_hot. Not run again on the new netlists. startup at tt, 2.7 V, -40 C: the 10 us
-       ramp settles 1.70 us after vdd is up, the 1 ms ramp at once and the release of X
-       and O from 0 V in 2.52 us, but the dead start stops at about 1 us with a timestep
-       too small in the supply threshold's HBTs, so the row has no figure (``signoff sim``
-       of startup). Open.
+       slow_hot. Not run again on the new netlists. startup (2.7 V, -40 C, every corner): the
+       dead start stopped at 0.98 us with a timestep too small at a relative tolerance of
+       1e-3 and runs through at 1e-4; the figures are in the README's results table. The
+       release of X and O from 0 V is now its own row (release, the project's own, at most
+       20 us), so that the start-up testbench fits its run time. The dead start spends about
+       2 of its 2.9 us with Z at the lower rail (design notes).
    * - R27
      - The supply threshold releases every power-up from the cut-off state and falls inside
        the oscillation band; abp's sink is in triode near the release.
@@ -330,10 +331,12 @@ otherwise; for R23 to R30 they are from the CI run of 2288a92 or from the named
      - No minutes overrides; the start-up cases bounded by points and stopped at the first
        case that does not settle; the step testbench shortened to 330 ns a case; stb at 25
        points a decade; iq and offset from the operating point.
-     - no complete CI run of the present sources: the fresh-clone run of 4244390 was stopped
-       20 minutes into the filter's spec stage, with 8 psrr samples each over 13 minutes in
-       ngspice's transient fallback after Newton failed, although their fallback is cut to
-       2 fs. Open.
+     - the fresh-clone runs of 2288a92 and 4244390 were stopped in the psrr samples, 8 of
+       which ran for over 13 minutes each in ngspice's transient fallback: the optran line
+       meant to cut it short had selected it. A step of 0 now deselects it, and the 30 tt
+       samples take 2.2 minutes (``signoff sim`` of psrr at tt). The start-up testbench
+       takes about 20 minutes a corner; the CI run's time is in the README. Open for the
+       30 minutes asked.
    * - R30
      - Benches passed on dead or half-started circuits.
      - major
