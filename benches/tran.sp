@@ -5,8 +5,6 @@ kawlpf two-tone transient, 1 mhz passband and 10 mhz stopband
 .include benches/nodeset.inc
 .include build/benches/junction_nodeset.inc
 .include benches/nodeset_joined.inc
-* 0.2 vpp differential each tone
-.param tone1=0.05 tone2=0.05
 vdd vdd 0 dc {vdd}
 .option method=gear reltol=1e-4
 .include benches/solver.inc
@@ -16,6 +14,11 @@ vdd vdd 0 dc {vdd}
 set num_threads=1
 * harmonic 10 of the 1 mhz fundamental is the 10 mhz tone
 set nfreqs=11
+* the state guard ran with the tones off, since its 200 ns check reads any move of the output
+* as a point that is not a dc state; 0.2 vpp differential each tone from here
+alterparam tone1=0.05
+alterparam tone2=0.05
+reset
 save outp outn
 tran 1n 3u 0 1n
 let vout = v(outp)-v(outn)

@@ -31,6 +31,9 @@ schematic, at tt (3.3 V, 27 C) unless a corner is named, and comes from one of t
      - the fresh-clone CI run of 2026-12-25 on commit 4244390 (the present circuits), which
        signed off fdcfoa_core and was stopped in the filter's psrr samples; its ac, noise and
        thd runs and 22 tt psrr samples finished
+   * - CI run of 0038c00
+     - the fresh-clone CI run of 2026-12-26 on commit 0038c00 (4082 s), the present circuits
+       and every testbench but the two-tone one, which was mended after it
    * - named ``signoff sim``
      - the command given beside the figure, on the present sources unless the entry says
        that a copy was modified
@@ -957,6 +960,60 @@ The dead start stopped at 0.98 us with a timestep too small
    fast_cold, 0.97 V at slow_cold), with or without their thermal nodes held at ambient
    (design runs). The dead start is still slow to leave the state with Z at a rail: about
    2 us of the 2.9 it takes.
+
+The supply threshold's trip stops the ramps (open)
+   Cause not found. ``signoff sim signoff/kawlpf.toml startup`` at the four corners, with the
+   dead start and the 10 us ramp at a relative tolerance of 1e-4 and the 1 ms ramp at 1e-5:
+   the dead start settled 2.42 to 2.85 us after vdd was up at every corner and the slow
+   corners met the row (2.84 us), but at tt the 10 us ramp stopped at 9.53 us (vdd 2.57 V)
+   and at fast_cold the 1 ms ramp at 0.904 ms (vdd 2.44 V), each with a timestep too small in
+   a threshold HBT as the threshold trips. The same 1 ms ramp at fast_cold, run alone with a
+   stop time 4 us shorter, had settled (design run), so whether the step fails depends on the
+   step sequence. Holding the HBTs' thermal nodes at ambient, a gmin of 1e-10 and the
+   trapezoidal method did not carry the 1 ms ramp through at 1e-4 (design runs: each stopped
+   at fast_cold, the first also at slow_cold and the second at tt; the other runs were not
+   finished), nor did the held thermal nodes carry the 10 us ramp at tt. At 1e-5 the 10 us ramp settles in 1.68 us at tt, 2.11 at
+   slow_cold and 1.32 at fast_cold (design runs), so both ramps now run at 1e-5; that ramp
+   took 16 minutes at fast_cold, 1723 points. In the CI run of 0038c00 the row was met at
+   tt (2.85 us), slow_hot and slow_cold (2.84 us); at fast_cold the testbench was cut off at
+   its 30 minutes in the 1 ms ramp, after the dead start (2.42 us) and the 10 us ramp (1.32
+   us) had settled. A threshold whose trip the solver passes at any step, for example with
+   its regenerative edge slowed, is the open step.
+
+The start-up testbench did not fit its 30 minutes
+   Cause: the four cases on the extracted filter (11006 equations) ran one after another;
+   at fast_cold the testbench took 28.5 minutes with the 1 ms ramp at a largest step of
+   0.5 us (4465 points; 3099 at 2 us, the same figure). Fix: the release of X and O from 0 V,
+   which the specification's row does not name, is its own testbench (benches/release.sp)
+   and the project's own row release (at most 20 us, at 2.7 V and -40 C); the dead start and
+   the 10 us ramp end 6 and 14 us after they begin, 3 us or more after the slowest of them
+   settled; the largest steps are 50 ns and 2 us. The release settles in 2.54 us at tt, 3.21
+   at slow_hot and slow_cold and 2.03 at fast_cold (``signoff sim signoff/kawlpf.toml
+   release``, 12.3 minutes for the four corners). Both testbenches share benches/healthy.inc
+   (the operating point that the supply currents are compared with) and benches/settle.inc
+   (one case, bounded by points, and its band).
+
+The two-tone testbench refused its own operating point
+   Cause: benches/state.inc's 200 ns check from the operating point ran with the two tones
+   of benches/tran.sp already on, so the output moved by 139 mV at tt and the guard took the
+   point for one that is not a DC state; the four tran rows gave no figure in the CI run of
+   0038c00. Fix: the tones are 0 while the guard runs and are set with alterparam before the
+   two-tone run. The point then moves by under 0.0001 mV and the rows are met (gain 8.27 to
+   8.35 dB, rejection 20.35 to 33.4 dB, ``signoff sim signoff/kawlpf.toml tran``).
+
+The release starts from the transient fallback's point (open)
+   In the CI run of 0038c00 signoff notes that the release testbench's operating point with
+   X and O held at 0 V came from ngspice's transient fallback at every corner. Its figures
+   (2.54 us at tt, 3.21 at the slow corners, 2.03 at fast_cold) therefore start from a moment
+   of that fallback, not from a settled held state, and the row is not counted as met
+   (pending row release-fallback). The bench checks only that X and O are near 0 V and that
+   each op-amp draws over 0.1 mA at t = 0.
+
+The planted start-up cut changed nothing that the testbench ran
+   Cause: tests/faults/startup_cut.patch deletes the injector from netlist/bias.sp, but the
+   filter's testbenches run the core extracted from build/gds/fdcfoa_core.gds, which the
+   fault did not redraw. Fix: the fault's build is ``make layout``, which draws the core from
+   the patched netlist (315 devices instead of 316).
 
 Mismatch samples that Newton does not solve (open)
    Cause under study. At tt, 22 of 30 psrr samples solve by Newton from the guesses and are

@@ -296,9 +296,11 @@ otherwise; for R23 to R30 they are from the CI run of 2288a92 or from the named
        the schematic released from X and O at 0 V settle in 1.5 to 2.3 us; deadstart itself
        was not run again. The filter's ac, noise, iq, stb, thd and tran testbenches and
        corestb solve by Newton at every corner on the extracted core (``signoff sim`` and the
-       CI run of 4244390, no fallback note for them); at tt 22 of 30 psrr samples solve by Newton and give 45.5 dB
-       or more, the other 8 do not and give no figure (CI run of 4244390, stopped in psrr).
-       Open for the mismatch samples.
+       CI run of 4244390, no fallback note for them). psrr samples solved by Newton: 22 of 30
+       at tt (45.5 dB or more), 2 of 30 at slow_hot, 15 of 30 at slow_cold, 19 of 30 at
+       fast_cold (``signoff sim`` of psrr at each corner); the others give no figure. At
+       slow_hot the failing samples never leave Newton's phase with the guesses held (design
+       notes). Open for the mismatch samples.
    * - R26
      - The integrators wound to a floor at full output, with no ceiling.
      - major
@@ -334,9 +336,9 @@ otherwise; for R23 to R30 they are from the CI run of 2288a92 or from the named
      - the fresh-clone runs of 2288a92 and 4244390 were stopped in the psrr samples, 8 of
        which ran for over 13 minutes each in ngspice's transient fallback: the optran line
        meant to cut it short had selected it. A step of 0 now deselects it, and the 30 tt
-       samples take 2.2 minutes (``signoff sim`` of psrr at tt). The start-up testbench
-       takes about 20 minutes a corner; the CI run's time is in the README. Open for the
-       30 minutes asked.
+       samples take 2.2 minutes (``signoff sim`` of psrr at tt). The fresh-clone CI run of
+       0038c00 finished in 4082 s; the start-up testbench took about 25 minutes a corner and
+       was cut off at 30 at fast_cold. Open for the 30 minutes asked.
    * - R30
      - Benches passed on dead or half-started circuits.
      - major
@@ -348,4 +350,5 @@ otherwise; for R23 to R30 they are from the CI run of 2288a92 or from the named
        buffers alone the same way, and fdbcm's and fdbstep's loads now end on a copy of vcm.
      - the testbenches' state lines in every run.log. A DC point moved under 0.01 mV in that
        check, a transient-fallback point of a psrr sample 1271 mV (``signoff sim`` of offset
-       at tt).
+       at tt). The two-tone testbench ran the check with its tones on and refused every point
+       in the CI run of 0038c00; the tones now start after the check (design notes).

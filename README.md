@@ -28,17 +28,16 @@ are 7.5 pF (cap_cmim), Rf is 1.5 kOhm. The design notes give the reasons.
 ## Results
 
 The figures below are from the extracted core (kit transistors, rppd, cap_cmim and the
-capacitance of the drawn fdcfoa_core), made by one of three runs on the present circuits,
-named in the last column: "CI" is the fresh-clone CI run of 2026-12-25 on commit 4244390,
-stopped in its psrr stage after the ac, noise and thd testbenches and 22 psrr samples at tt
-had finished (the other 8 tt samples ran for over 13 minutes each, see below); "sim" is
-`signoff sim signoff/kawlpf.toml BENCH` on the same circuits (commit 8e2f5a5 onwards, with the
-testbenches of that time); "d572813" is the last complete CI run, for the one row whose
-testbench and circuit have not changed since. A cross marks a figure that misses its limit,
-"none" a run that gave no figure and "not run" a corner that was not reached. psrr gives the
-worst of the mismatch samples that gave a figure, with their count, and offset_stretch the
-sigma of the tt samples. Every row not yet met, and every part not built yet, is listed with
-its reason in `signoff/pending`.
+capacitance of the drawn fdcfoa_core), made by one of three runs, named in the last column:
+"CI" is the fresh-clone CI run of 2026-12-26 on commit 0038c00 (4082 s, 8 cores, empty HOME);
+"sim" is `signoff sim signoff/kawlpf.toml tran` on the present sources, after the two-tone
+testbench was mended (in the CI run of 0038c00 its state check ran with the tones on and
+refused every point, so the four tran rows gave no figure there); "d572813" is the last CI run
+before, for the one row whose testbench and circuit have not changed since. A cross marks a
+figure that misses its limit and "none" a run that gave no figure. psrr gives the worst of
+the mismatch samples that gave a figure, with their count, and offset_stretch the sigma of
+the tt samples that gave one. Every row not yet met, and every part not built yet, is listed
+with its reason in `signoff/pending`.
 
 | row | limit | unit | tt | slow_hot | slow_cold | fast_cold | run |
 |---|---|---|---|---|---|---|---|
@@ -48,43 +47,48 @@ its reason in `signoff/pending`.
 | thd (2.7 V) | ≤ -45 | dBc | -54.0 | -52.1 | -46.6 | -53.6 | CI |
 | thd_stretch (2.7 V, stretch) | ≤ -55 | dBc | -54.0 ✗ | -52.1 ✗ | -46.6 ✗ | -53.6 ✗ | CI |
 | noise | ≤ 50 | nV/rtHz | 32.9 | 42.2 | 31.2 | 26.4 | CI |
-| psrr | ≥ 40 | dB | 45.5 (22 of 30) ✗ | not run | not run | not run | CI |
-| iq | ≤ 2.6 | mA | 2.53 |  |  |  | sim |
-| offset_stretch (stretch) | ≤ 5 | mV | 7.4 (20 of 30) ✗ |  |  |  | sim |
-| pm_cmx1 | ≥ 55 | deg | 74.9 | 73.5 | 77.6 | 72.4 | sim |
-| pm_cmz1 | ≥ 55 | deg | 77.7 | 84.5 | 88.2 | 72.6 | sim |
-| pm_cmo1 | ≥ 55 | deg | 76.7 | 76.3 | 77.3 | 74.9 | sim |
-| pm_cmx2 | ≥ 55 | deg | 74.9 | 73.4 | 77.5 | 72.4 | sim |
-| pm_cmz2 | ≥ 55 | deg | 78.1 | 85.0 | 88.7 | 73.0 | sim |
-| pm_cmo2 | ≥ 55 | deg | 60.7 | 61.1 | 61.7 | 58.5 | sim |
-| pm_dm1 | ≥ 45 | deg | 52.2 | 51.0 | 52.6 | 51.4 | sim |
-| pm_dm2 | ≥ 45 | deg | 46.7 | 45.07 | 47.1 | 46.4 | sim |
-| fdb_overshoot | ≤ 15 | % | 13.7 (case 1) | none ✗ | none ✗ | 18.1 (case 1) ✗ | sim |
-| startup | ≤ 20 | us | none ✗ |  |  |  | sim |
+| psrr | ≥ 40 | dB | 45.5 (22 of 30) ✗ | 49.2 (2 of 30) ✗ | 42.2 (15 of 30) ✗ | 40.7 (20 of 30) ✗ | CI |
+| iq | ≤ 2.6 | mA | 2.53 |  |  |  | CI |
+| offset_stretch (stretch) | ≤ 5 | mV | 7.7 (22 of 30) ✗ |  |  |  | CI |
+| pm_cmx1 | ≥ 55 | deg | 74.9 | 73.5 | 77.6 | 72.4 | CI |
+| pm_cmz1 | ≥ 55 | deg | 77.7 | 84.5 | 88.2 | 72.6 | CI |
+| pm_cmo1 | ≥ 55 | deg | 76.7 | 76.3 | 77.3 | 74.9 | CI |
+| pm_cmx2 | ≥ 55 | deg | 74.9 | 73.4 | 77.5 | 72.4 | CI |
+| pm_cmz2 | ≥ 55 | deg | 78.1 | 85.0 | 88.7 | 73.0 | CI |
+| pm_cmo2 | ≥ 55 | deg | 60.7 | 61.1 | 61.7 | 58.5 | CI |
+| pm_dm1 | ≥ 45 | deg | 52.2 | 51.0 | 52.6 | 51.4 | CI |
+| pm_dm2 | ≥ 45 | deg | 46.7 | 45.07 | 47.1 | 46.4 | CI |
+| fdb_overshoot | ≤ 15 | % | 13.7 | none ✗ | none ✗ | 18.2 ✗ | CI |
+| startup (2.7 V, -40 C) | ≤ 20 | us | 2.85 | 2.84 | 2.84 | none ✗ | CI |
 | main_gain_tt | ≥ 7.9 and ≤ 8.5 | dB | 8.30 |  |  |  | sim |
 | main_reject_tt | ≥ 20 | dB | 27.3 |  |  |  | sim |
 | main_gain | ≥ 7.9 and ≤ 8.5 | dB | 8.30 | 8.35 | 8.34 | 8.27 | sim |
 | main_reject | ≥ 20 | dB | 27.3 | 33.4 | 32.9 | 20.35 | sim |
 | model_f3db | ≤ 3 | % | not built | not built | not built | not built | |
-| fdb_cmgain (own) | ≤ -20 | dB | -19.95 ✗ | -19.30 ✗ | -19.71 ✗ | -20.28 | sim |
-| cm_hold (own) | ≤ 50 | mV | 1.61 | 5.29 | none ✗ | 1.24 | sim |
-| inphase_x1 (own) | ≤ -6 | dB | -18.9 | -12.2 | -13.4 | -19.2 | sim |
-| inphase_x2 (own) | ≤ -6 | dB | -18.5 | -12.2 | -13.4 | -18.4 | sim |
-| rppd_noise (own) | ≥ 0.95 and ≤ 1.05 | | 1.000 | 1.000 |  |  | d572813 |
+| release (own, 2.7 V, -40 C) | ≤ 20 | us | 2.54 | 3.21 | 3.21 | 2.03 | CI |
+| fdb_cmgain (own) | ≤ -20 | dB | -19.95 ✗ | -19.30 ✗ | -19.71 ✗ | -20.28 | CI |
+| cm_hold (own) | ≤ 50 | mV | 1.61 | 5.29 | none ✗ | 1.24 | CI |
+| inphase_x1 (own) | ≤ -6 | dB | -18.9 | -12.2 | -13.4 | -19.2 | CI |
+| inphase_x2 (own) | ≤ -6 | dB | -18.5 | -12.2 | -13.4 | -18.4 | CI |
+| rppd_noise (own) | ≥ 0.95 and ≤ 1.05 | | 1.000 | 1.000 |  |  | CI |
 
 Every filter testbench prints the state it measured (vcm, the six common modes, each op-amp's
 supply current, and how far they move in 200 ns from the operating point) and gives no figure
 unless the filter is alive by all of them. psrr and offset take Newton's operating point or
-none, so a mismatch sample that Newton does not solve from the guesses gives no figure; the
-design notes give what is known of those samples. The start-up row has no figure because the
-dead start stops at about 1 us with a timestep too small in the supply threshold's HBTs; at tt
-the other three cases settle within 2.6 us (design notes). fdb_overshoot's figures at tt and
-fast_cold are case 1 (fdb_out alone) only, from a run stopped before the other cases; the
-slow corners found no operating point for that testbench. fdb_cmgain and cm_hold run the
-buffers alone on their schematics. pm_dm2 at slow_hot keeps 0.07 degrees of margin and
-main_reject at fast_cold 0.35 dB.
+none: ngspice's transient fallback is deselected there, so a mismatch sample that Newton does
+not solve from the guesses gives no figure at once; the design notes give what is known of
+those samples (at slow_hot they never leave Newton's phase with the guesses held). The
+start-up row has no figure at fast_cold because its testbench did not finish in its 30
+minutes; the supply threshold's trip is where ngspice's steps fail at looser tolerances, so
+both ramps run at a relative tolerance of 1e-5. The release of X and O held at 0 V is the
+project's own row (release); signoff notes that its held operating point came from the
+transient fallback, so it is not counted as met (pending row release-fallback).
+fdb_overshoot's slow corners find no operating point for the step testbench. fdb_cmgain and
+cm_hold run the buffers alone on their schematics; cm_hold at slow_cold ended in a failed
+transient operating point. pm_dm2 at slow_hot keeps 0.07 degrees of margin and main_reject
+at fast_cold 0.35 dB.
 
-fdcfoa_core (`signoff run signoff/fdcfoa_core.toml`, CI run of 4244390): SIGNOFF PASS. DRC
+fdcfoa_core (`signoff run signoff/fdcfoa_core.toml`, CI run of 0038c00): SIGNOFF PASS. DRC
 zero errors, LVS match, extraction (capacitance only), the planted substrate-tie fault caught;
 261.5 by 1324.6 um, 316 devices drawn as 785 fingers, each at the schematic's finger width, and
 resistor pieces. core_pm_cm, the worst of the three common-mode loops of one extracted core
@@ -132,11 +136,10 @@ testbenches to the specification's limits at every corner. Its last line is the 
 | `make test` | the test command of continuous integration: the layout and its own rule check, `signoff run` on every configuration in `signoff/`, then pytest, then the pending list and each verdict |
 
 `.ci/run` installs the system tools that the tests use and calls `make test`, which builds the
-Python environment in `build/venv` first. No complete run exists for the present sources. The
-fresh-clone run of 4244390 (8 cores, empty HOME) signed off fdcfoa_core in under two minutes
-and was stopped 20 minutes into the filter's spec stage, with 8 tt psrr samples each running
-for over 13 minutes in ngspice's transient fallback after Newton had failed; the run of
-2288a92 before it was stopped the same way. The last complete run, of d572813, took 3276 s.
+Python environment in `build/venv` first. The fresh-clone run of 0038c00 (8 cores, empty
+HOME) took 4082 s: fdcfoa_core signed off (SIGNOFF PASS), and kawlpf ended SIGNOFF FAIL
+only on the four tran rows, whose testbench has since been mended (see above); every other
+row that failed is in `signoff/pending`. No CI run of the sources after that mend was made.
 
 ## Layout of the project
 
@@ -144,7 +147,7 @@ for over 13 minutes in ngspice's transient fallback after Newton had failed; the
 |---|---|
 | netlist/ | one block a file: fdb_in, fdb_out, xzmirror, cmfb (with cmfb_z, the Z loop's cell), bias, uvlo (leaf blocks), fdcfoa_core, fdcfoa, kawlpf |
 | layout/ | `fdcfoa_core.py` (the drawn core, from the netlists), `rules.py` (own layout checks), `plot_layout.py` |
-| benches/ | ngspice testbenches; `state.inc`, the state guard that every filter testbench includes, `metered.inc`, the op-amp with its supply current brought out; `sweeps.toml`, `supply.toml`, `band.toml` and `states.toml` for the runs outside CI |
+| benches/ | ngspice testbenches; `state.inc`, the state guard that every filter testbench includes, `metered.inc`, the op-amp with its supply current brought out; `healthy.inc` and `settle.inc`, the reference point and one case of the start-up and release testbenches; `sweeps.toml`, `supply.toml`, `band.toml` and `states.toml` for the runs outside CI |
 | signoff/ | `kawlpf.limits.toml` and `fdcfoa_core.limits.toml` (the specification's corners and rows, unchanged), `kawlpf.toml`, `fdcfoa_core.toml`, `pending` |
 | scripts/ | `response.py` (figures and plot of an AC run), `noise_blocks.py` (noise by block), `make_nodeset.py` (operating-point guesses) |
 | tests/ | pytest cases, own inputs in `cases/`, planted faults in `faults/` |
