@@ -8,10 +8,7 @@ kawlpf release of x and o of both op-amps from 0 V with the bias running
 .option method=gear reltol=1e-4
 .include benches/solver.inc
 
-* vdd rises from start to its final value at t = rise. The dc value follows start, so the
-* healthy reference solves at the final supply and a ramp from 0 V starts unpowered.
-.param rise=10u start={vdd}
-vdd vdd 0 dc {start} pwl(0 {start} {rise} {vdd})
+vdd vdd 0 dc {vdd}
 
 * case 4 holds x and o of both op-amps at 0 v until t = 10 ns, so the operating point has the
 * bias, vcm and y settled with the feedback pairs of both buffers cut off. .ic on these nets
@@ -33,11 +30,8 @@ sho2n xdut.o2n 0 hold 0 holdswitch
 set num_threads=1
 .include benches/healthy.inc
 
-* x and o held at 0 v until 10 ns from the operating point at the final supply, then released
+* x and o held at 0 v until 10 ns at the final supply, then released
 set case = 4
-set tcase4 = 0
-alterparam start=$vddfinal
-alterparam rise=10n
 alterparam hold=1
 set reach = 11e-9
 set stop = 6e-6
