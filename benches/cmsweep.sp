@@ -89,8 +89,11 @@ if $alive = 0
 end
 
 * Where a buffer jumps between states Newton needs hundreds of iterations, and 10 mV steps
-* left it to gmin stepping, which lands in an arbitrary state.
-option itl2=2000
+* left it to gmin stepping, which lands in an arbitrary state. Each sweep solves its first
+* point afresh, where a singular matrix at the load's floating resistor nodes can defeat
+* every stepping method; 1 TOhm from every node to ground, pA against the buffers' uA, lets
+* gmin stepping finish it.
+option itl2=2000 rshunt=1e12
 
 * A point taken from the fallback has vcm far from vdd/2, and the sweep stops right there
 * instead of paying gmin and source stepping again at every later point.

@@ -9,6 +9,10 @@ vdd vdd 0 dc {vdd}
 .option method=gear reltol=1e-4
 .include benches/solver.inc
 
+* Newton alone, from the guesses, took more than its default 100 iterations at tt once
+* fdb_out's cascode line followed vdd/2
+.option itl1=500
+
 * the op-amp as in fdcfoa.sp, with z held at vcm by the testbench, so the current feedback
 * loop is open and each buffer's own loop is seen with its real loads and the z replicas;
 * a source in series with each y pin and each z hold steps one buffer at a time

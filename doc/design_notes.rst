@@ -77,7 +77,9 @@ The two buffers
    (80 uA), so here cmc steers more than half of the node current. The output buffer's noise
    is divided by the gain ahead of it (under 0.5 % of the filter's noise power in the
    schematic runs below), and the larger share keeps the gain of the O loop. The output
-   devices run at 80 uA for the ADC load.
+   devices run at 80 uA for the ADC load. The pair cascodes' gate sits a fixed drop under
+   vdd/2, so the pair drains follow the output common mode over supply (see A power-up at
+   fast_cold ended in a common-mode cycle).
 
    Neither buffer has a start-up clamp. With X or O near vss a feedback pair is cut off, its
    gate nodes take in more than they pass on, and the NMOS output devices would hold the
@@ -1059,10 +1061,66 @@ The transient fallback ran without end in samples that Newton left with NaN
    solved samples giving the same figures (``signoff sim signoff/kawlpf.toml psrr --corner
    tt``).
 
-A release at ff, 3.6 V and -40 C ends in a limit cycle (open)
-   Cause not found. With X and O of both op-amps held at 0 V for 20 ns and then released,
-   the schematic at ff, 3.6 V and -40 C ends in a sustained 25 MHz cycle, O's common mode
-   about 1.1 V over vcm, Z at 0 V and the Z loop's integrator wound (design run). Tried, each
-   alone: no catch in fdb_out, half the O loop's degeneration, the X loop back on vcm,
-   single-unit followers, 2 pF on fdb_out's cascode line (which the release kicks by 1 V).
-   None ended the cycle. The start-up row is at 2.7 V, where the same release settles.
+A power-up at fast_cold ended in a common-mode cycle
+   Cause: fdb_out's pair drains sat at 0.3 vdd plus 0.22 V, 1.25 V at ff, 3.6 V and -40 C,
+   only 0.33 V over its feedback tails (0.93 V, the pair's gate-source drop being 0.88 V
+   there). Once O rose 0.2 V over vcm the feedback pair went into triode, and with O near
+   3 V it was a pair of closed switches: the buffer had no differential feedback, each gate
+   node was tied through its cascode to a tail, and the O loop raised the gate nodes only
+   slowly. When one side came down the other pulled it back up, so O stayed about 1 V over
+   vcm. The X loop follows the O loop's averaged level, which read 2.97 V with O at 3.14 V,
+   and held X about 0.9 V under O, so 0.4 to 1 mA of common-mode current ran through Rf into
+   X. The Z replicas copy fdb_in's output devices, so that current reached Z against the
+   20 uA or so that the Z loop can add once its sinks are off, and Z sat at 0.02 to 0.5 V
+   with the Z integrator at its bound. X stayed mid-range, where the replica limits do not
+   act. Powered up from 0 V with a stiff vcm rising with vdd in 0.5 us, the schematic entered
+   this cycle about 0.5 us after the ramp, and X and O released from 0 V ended in it too.
+
+   Design runs on copies of the schematic at fast_cold (ideal elements for diagnosis only,
+   then real changes):
+
+   - a common-mode servo of 1 mS on Z limited to 300 uA either way, or one on O, ended the
+     cycle, or kept the start out of it; limited to 100 uA on Z it did not, nor did a floor
+     that held Z at 0.8 V or at 1.3 V;
+   - Z held at 0.5 V by a source, and fdb_out alone with O held at 3.2 V and released,
+     settled, so neither Z at the rail nor O high is a state by itself;
+   - the lower divider resistor at 100 kOhm (drains 0.13 V higher at 3.6 V): the stiff start
+     settled, but the release still cycled for 1.5 us; at 120 kOhm (0.28 V higher) both
+     settled, and switching 85 to 120 kOhm at 2 us inside an established cycle ended it
+     within 0.3 us, so the cycle is not a state of the changed buffer;
+   - the divider hung from a PMOS diode (drains 0.23 V higher at fast_cold, 0.10 V higher at
+     slow_hot): both settled, but pm_dm2 at slow_hot fell to 44.90 degrees against 45
+     (``signoff sim`` of stb on the extracted core).
+
+   Fix: the cascode line sits a fixed drop under vdd/2, from two 200 kOhm halves and a sink
+   of 6.4 uA (netlist/fdb_out.sp), so the drains follow the output common mode over supply
+   and lie lower where the bias runs hotter: 1.51 V at fast_cold, 1.36 V at tt, 1.02 V at
+   slow_hot and 1.10 V at slow_cold, against 1.25, 1.19, 1.07 and 0.96 V before (fdb_out
+   alone, schematic). The feedback pair now keeps 0.58 V of drain-source voltage at rest at
+   fast_cold (0.33 V before) and the cascodes 0.53 V at slow_cold (0.67 V before, vdsat about
+   0.27 V). At fast_cold the stiff start is within 20 mV of vcm 1.16 us after the ramp and
+   the release of X and O from 0 V 1.49 us after it (design runs, schematic). On the
+   extracted core pm_dm2 at slow_hot reads 45.06 degrees (45.07 before) and thd at slow_cold
+   -46.65 dBc (``signoff sim`` of stb and thd). The power-up row holds the case at every
+   corner.
+
+The common-mode sweep lost its first point at fast_cold
+   Cause: each DC sweep of benches/cmsweep.sp solves its first point afresh. With fdb_out's
+   new cascode line that point met a singular matrix at the load's floating resistor node,
+   and dynamic and true gmin stepping, source stepping and the transient operating point all
+   failed, so cm_hold at fast_cold had no figure. Before, dynamic gmin stepping had just
+   passed the same point. Fix: 1 TOhm from every node to ground during the sweeps (option
+   rshunt), a few pA against the buffers' uA; gmin stepping then finishes the point (design
+   run of a copy of the fast_cold deck).
+
+The guesses' power-up stopped at the threshold's trip
+   Cause: scripts/make_nodeset.py ramps the schematic up at a relative tolerance of 1e-4,
+   and with the new cascode line one of its six ramps stopped with a timestep too small in a
+   threshold HBT at 3.56 us, as the start-up ramps do (see The supply threshold's trip stops
+   the ramps). Fix: the ramp alone runs at 1e-5; the six take about 9 minutes on 3 cores.
+
+A failed operating point passed as a healthy reference
+   Cause: benches/healthy.inc cleared its flag only when a supply current evaluated under
+   0.3 mA, so an operating point that did not solve, whose currents do not exist, left the
+   flag set. Fix: the flag is set only when both currents evaluate at 0.3 mA or more, as in
+   the state guard.

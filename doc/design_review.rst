@@ -6,11 +6,11 @@ worked through the specification and the plan with concrete cases at the worst c
 real loads and parasitics. A second reading of the plan later added S1 and S2. Each finding
 below was accepted, and its fix is part of the design. The figures in the failing-case and
 fix columns are the review's hand estimates. R11 to R22 come from the review of the revised
-plan, and R23 to R30 from the review of the drawn filter. The last column says which run
-covers the finding and whether that run has been made. For R1 to R22 its figures are from
-the fresh-clone CI run of commit d572813 (2026-12-25) on the extracted core unless it says
-otherwise; for R23 to R30 they are from the CI run of 2288a92 or from the named
-``signoff sim`` runs on the same sources.
+plan, R23 to R30 from the review of the drawn filter, and R31 from a power-up run of it. The
+last column says which run covers the finding and whether that run has been made. For R1 to
+R22 its figures are from the fresh-clone CI run of commit d572813 (2026-12-25) on the
+extracted core unless it says otherwise; for R23 to R30 they are from the CI run of 2288a92
+or from the named ``signoff sim`` runs on the same sources, and for R31 from the named run.
 
 .. list-table::
    :header-rows: 1
@@ -352,3 +352,8 @@ otherwise; for R23 to R30 they are from the CI run of 2288a92 or from the named
        check, a transient-fallback point of a psrr sample 1271 mV (``signoff sim`` of offset
        at tt). The two-tone testbench ran the check with its tones on and refused every point
        in the CI run of 0038c00; the tones now start after the check (design notes).
+   * - R31
+     - A power-up at fast_cold can end in a sustained common-mode cycle.
+     - blocking
+     - fdb_out's pair drains sit a fixed drop under vdd/2, so its feedback pair stays saturated.
+     - powerup (own row), every corner: met, 0.15 to 4.8 mV (``signoff sim``).

@@ -21,13 +21,16 @@ xcascode_p gpp ncascode drain_p vss sg13_hv_nmos w=52u l=1u ng=4 $ vdsat 0.27 V 
 xcascode_n gpn ncascode drain_n vss sg13_hv_nmos w=52u l=1u ng=4 $ same as cascode_p
 
 * cascode gate
-* The pair drains sit at 0.3 vdd plus 0.22 V: high enough for the pair at 3.6 V, low enough
-* for the cascodes under the swinging gate nodes at 2.7 V. A gate that follows either pair's
-* sources couples the common modes of z and o through the pair drains and the compensation.
+* The line sits a fixed drop under vdd/2, so the pair drains follow the output common mode
+* over supply: 1.51 V at 3.6 V (ff, -40 C), 1.02 V at 2.7 V (ss, 125 C). The feedback pair
+* then stays in saturation with O 0.45 V over vcm at 3.6 V, and the cascodes keep their
+* headroom under the swinging gate nodes at 2.7 V. A gate that follows either pair's sources
+* couples the common modes of z and o through the pair drains and the compensation.
 xcascode_feed ncascode pbias vdd vdd sg13_hv_pmos w=3u l=2u $ 3.7 uA
 xcascode_diode ncascode ncascode cascode_level vss sg13_hv_nmos w=1.5u l=1u $ cascode density
 xcascode_upper vdd cascode_level vss rppd w=0.5u l=393u $ 200 kohm
-xcascode_lower cascode_level vss vss rppd w=0.5u l=167u $ 85 kohm
+xcascode_lower cascode_level vss vss rppd w=0.5u l=393u $ 200 kohm, the line's centre at vdd/2
+xcascode_pull cascode_level nbias vss vss sg13_hv_nmos w=2.56u l=2u $ 6.4 ua, 2.7 ua net through 100 kohm, 0.27 v under vdd/2
 
 * gate-node loads
 xload_p gpp loadgate loadsource_p vdd sg13_hv_pmos w=48u l=2u ng=6 $ 60 uA, six replicas

@@ -42,7 +42,9 @@ def solve(vdd, process, folder):
     init = "\n".join(f"osdi {models}/osdi/{name}.osdi" for name in ("psp103", "psp103_nqs", "r3_cmc", "mosvar"))
     (folder / ".spiceinit").write_text(f"set ngbehavior=hsa\nset num_threads=1\n{init}\n")
 
-    ramp = [f"power-up at {vdd} V"] + head + ["vdd vdd 0 pwl(0 0 5u {vdd})", ".control",
+    # the supply threshold's trip stops the ramp with a timestep too small at 1e-4 at some
+    # corners, so the ramp alone runs at 1e-5
+    ramp = [f"power-up at {vdd} V"] + head + [".option reltol=1e-5", "vdd vdd 0 pwl(0 0 5u {vdd})", ".control",
             "set num_threads=1", "tran 20n 40u", "set filetype=ascii", "write final.raw", ".endc", ".end"]
     run(folder, "ramp.sp", ramp)
     final = read_raw(folder / "final.raw", last=True)
